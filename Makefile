@@ -9,10 +9,12 @@ PYTHON     ?= python3
 NETLIST    := build/netlist
 LEAVES     := pga_ota pga_cmfb pga_bias pga_rnet pga_lvlshift
 XSCHEM_OPT := -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS    := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 
-.PHONY: all netlists test signoff offset300 crossings clean
+.PHONY: all netlists layout test signoff offset300 crossings clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(LEAVES:%=$(NETLIST)/%.spice) $(NETLIST)/pga_ctrl.spice
 
@@ -68,13 +70,28 @@ $(NETLIST)/pga_ctrl.spice: $(NETLIST)/pga_ctrl.v tools/vlog2spice.py
 	$(PYTHON) tools/vlog2spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
 
 # ------------------------------------------------------------------------------
+# Drawn cells
+# ------------------------------------------------------------------------------
+
+layout: $(LAYOUTS:%=build/gds/%.gds)
+
+# Magic writes the generated device cells into its working folder, so each
+# script runs in a folder of its own and gets the GDS path from LAYOUT_GDS
+build/gds/%.gds: layout/%.tcl
+	@rm -rf build/layout/$* $@ && mkdir -p build/layout/$* build/gds
+	cd build/layout/$* && LAYOUT_GDS=$(CURDIR)/$@ \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null > magic.log 2>&1 || \
+	  { tail -n 20 build/layout/$*/magic.log; exit 1; }
+	@test -s $@
+
+# ------------------------------------------------------------------------------
 # Checks
 # ------------------------------------------------------------------------------
 
 test: netlists
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	signoff run signoff/pga.toml
 
 # ------------------------------------------------------------------------------
@@ -83,14 +100,14 @@ signoff: netlists
 
 RECORDS := doc/records
 
-offset300: netlists
+offset300: netlists layout
 	@mkdir -p $(RECORDS)
 	@{ echo "# Written by make offset300: dc bench, tt, 300 mismatch samples"; \
 	   signoff sim signoff/pga.toml dc --corner tt --samples 300 2>&1; \
 	   echo "# exit $$?"; } > $(RECORDS)/offset_300.txt
 	@tail -n 4 $(RECORDS)/offset_300.txt
 
-crossings: netlists
+crossings: netlists layout
 	@mkdir -p $(RECORDS)
 	@{ echo "# Written by make crossings: signoff run -v sweeps/crossings.toml"; \
 	   signoff run -v sweeps/crossings.toml 2>&1; \

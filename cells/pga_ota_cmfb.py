@@ -11,14 +11,12 @@ PMOS = "sg13g2_pr/sg13_hv_pmos.sym"
 NMOS = "sg13g2_pr/sg13_hv_nmos.sym"
 RPPD = "sg13g2_pr/rppd.sym"
 CMIM = "sg13g2_pr/cap_cmim.sym"
-CPARA = "sg13g2_pr/cap_cpara.sym"
 
 PIN_OFFSETS = {
     PMOS: {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)},
     NMOS: {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
     RPPD: {"P": (0, -30), "M": (0, 30)},
     CMIM: {"c0": (0, -30), "c1": (0, 30)},
-    CPARA: {"c0": (0, -30), "c1": (0, 30)},
 }
 
 COLUMN_PITCH = 340
@@ -45,11 +43,6 @@ def rppd(name, plus, minus, w, l, note, body="vss"):
 def cmim(name, top, bottom, w, l, note):
     attrs = f"name={name} model=cap_cmim w={w} l={l} m=1 spiceprefix=X"
     return CMIM, {"c0": top, "c1": bottom}, attrs, note
-
-
-def cpara(name, node, note, value="20f"):
-    attrs = f"name={name} model=cparasitic C={value} spiceprefix=X"
-    return CPARA, {"c0": node, "c1": "vss"}, attrs, note
 
 
 # ------------------------------------------------------------------------------
@@ -193,8 +186,6 @@ def ota_devices():
              "Nulling resistor 7.2 kOhm, left-half-plane zero near 25 MHz offsets the virtual-ground pole"),
         cmim("CCPN", "mpn", "outn", "25u", "25u", "Miller 0.95 pF, bottom plate on the output"),
     ]
-    for node in ["outp", "outn", "gnp", "gpp", "gnn", "gpn"]:
-        devices.append(cpara(f"CW_{node}", node, "Estimated wire load 20 fF"))
     return devices
 
 
@@ -244,9 +235,6 @@ def cmfb_devices():
         rppd("RRB", "vr", "vss", "0.5u", "190u",
              "Reference divider bottom, same unit as the sense"),
         cmim("CR", "vr", "vss", "26u", "26u", "Reference filter 1 pF"),
-        cpara("CW_vs", "vs", "Estimated wire load 20 fF"),
-        cpara("CW_vr", "vr", "Estimated wire load 20 fF"),
-        cpara("CW_cmc", "cmc", "Estimated wire load 20 fF"),
     ]
     return devices
 
