@@ -1,6 +1,11 @@
 * loop.sp    Differential and common-mode loop gain by Tian's method
 
 .include ../build/netlist/pga_ctrl.spice
+.include ../build/netlist/pga_ota.spice
+.include ../build/netlist/pga_cmfb.spice
+.include ../build/netlist/pga_bias.spice
+.include ../build/netlist/pga_rnet.spice
+.include ../build/netlist/pga_lvlshift.spice
 
 * ------------------------------------------------------------------------------
 * Amplifier with the loop opened at the OTA outputs
