@@ -12,7 +12,7 @@ XSCHEM_OPT := -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS    := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 
-.PHONY: all netlists layout test signoff offset300 crossings clean
+.PHONY: all netlists layout test signoff offset300 crossings screen clean
 
 all: netlists layout
 
@@ -113,6 +113,19 @@ crossings: netlists layout
 	   signoff run -v sweeps/crossings.toml 2>&1; \
 	   echo "# exit $$?"; } > $(RECORDS)/crossings.txt
 	@tail -n 4 $(RECORDS)/crossings.txt
+
+# Every mismatch candidate at the three corners, the reasons of those that the
+# worst-case search leaves out
+screen: netlists layout
+	@mkdir -p $(RECORDS)
+	@{ echo "# Written by make screen: signoff sim sweeps/screen.toml screen at tt, slow and fast"; \
+	   signoff sim sweeps/screen.toml screen --corner tt,slow,fast --out build/screen 2>&1; \
+	   status=$$?; \
+	   for corner in tt slow fast; do \
+	     echo; echo "# $$corner"; cat build/screen/spec/screen/$$corner/command.log; \
+	   done; \
+	   echo "# exit $$status"; } > $(RECORDS)/screen.txt
+	@tail -n 4 $(RECORDS)/screen.txt
 
 clean:
 	rm -rf build

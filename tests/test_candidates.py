@@ -190,3 +190,165 @@ def test_screen_sign_does_not_matter():
     assert screen.select(effects, {"thd": 1.0}, keep=1)[0] == ["a"]
     effects = {"a": {"thd": 1.0}, "b": {"thd": -2.0}}
     assert screen.select(effects, {"thd": 1.0}, keep=1)[0] == ["b"]
+
+
+# ------------------------------------------------------------------------------
+# Common parts and unpaired devices
+# ------------------------------------------------------------------------------
+
+def test_common_part_of_a_pair():
+    variables, _ = load("candidates_single.toml")
+    difference, common = variables["input_delvto"], variables["input_delvto_common"]
+    side = 4.5e-3 / math.sqrt(20)
+    assert difference.sigma == pytest.approx(side * math.sqrt(2), rel=1e-9)
+    assert common.sigma == pytest.approx(side / math.sqrt(2), rel=1e-9)
+    assert [m.step for m in common.moves] == [pytest.approx(common.sigma)] * 2
+
+    # Together they give each side its own variance back
+    assert (difference.sigma / 2) ** 2 + common.sigma ** 2 == pytest.approx(side ** 2)
+
+
+def test_single_device():
+    variables, _ = load("candidates_single.toml")
+    assert variables["tail_delvto"].sigma == pytest.approx(4.5e-3 / 2, rel=1e-9)
+    assert variables["tail_factuo"].sigma == pytest.approx(4e-3 / 2, rel=1e-9)
+    assert [m.device for m in variables["tail_factuo"].moves] == [
+        "@n.xdut.xota.xmt.nsg13_hv_pmos[factuo]"]
+    resistor = variables["degeneration_rsh"]
+    assert resistor.sigma == pytest.approx(0.015 / 2, rel=1e-9)
+    assert [(m.device, m.relative) for m in resistor.moves] == [("@n.xdut.xota.xr10.nr1[l]", True)]
+
+
+# ------------------------------------------------------------------------------
+# Extracted cells
+# ------------------------------------------------------------------------------
+
+def extracted(tmp_path, drop=()):
+    """Simulated netlists with the OTA from its extraction, less the lines in drop."""
+    schematic = open(CELLS[0]).read()
+    start, end = schematic.index(".subckt pga_ota"), schematic.index(".ends pga_ota")
+    rest = tmp_path / "rest.spice"
+    rest.write_text(schematic[:start] + schematic[end + len(".ends pga_ota"):])
+    lines = open(os.path.join(CASES, "candidates_extracted.spice")).read().splitlines()
+    ota = tmp_path / "ota.spice"
+    ota.write_text("\n".join(line for line in lines if line.split()[:1] not in [[d] for d in drop]))
+    return [str(ota), str(rest)]
+
+
+def load_extracted(tmp_path, name, drop=()):
+    variables, _ = candidates.load(os.path.join(CASES, name), extracted(tmp_path, drop),
+                                   schematics=CELLS)
+    return {v.name: v for v in variables}
+
+
+def test_fingers_found_by_their_nets(tmp_path):
+    variables = load_extracted(tmp_path, "candidates_good.toml")
+    moves = {m.device: m.step for m in variables["input_delvto"].moves}
+    sigma = variables["input_delvto"].sigma
+    assert moves == {f"@n.xdut.xota.x{k}.nsg13_hv_pmos[delvto]": pytest.approx(step)
+                     for k, step in ((0, sigma / 2), (2, sigma / 2), (1, -sigma / 2),
+                                     (3, -sigma / 2))}
+
+    # Sigmas stay those of the schematic devices
+    schematic, _ = load("candidates_good.toml")
+    assert sigma == pytest.approx(schematic["input_delvto"].sigma, rel=1e-12)
+
+    # Swapped source and drain, and two schematic halves on one side
+    assert [m.device for m in variables["load_delvto"].moves] == [
+        "@n.xdut.xota.x4.nsg13_hv_nmos[delvto]", "@n.xdut.xota.x5.nsg13_hv_nmos[delvto]",
+        "@n.xdut.xota.x6.nsg13_hv_nmos[delvto]"]
+    assert [m.device for m in variables["degeneration_rsh"].moves] == [
+        "@n.xdut.xota.x7.nr1[l]", "@n.xdut.xota.x8.nr1[l]"]
+
+    # The string is not drawn and keeps its instance names
+    assert variables["p_input_rsh"].moves[0].device == "@n.xdut.xrnet.xr1.nr1[l]"
+
+
+def test_dummy_is_never_moved(tmp_path):
+    variables = load_extracted(tmp_path, "candidates_single.toml")
+    devices = [m.device for v in variables.values() for m in v.moves]
+    assert not any(".x9." in device for device in devices)
+    assert [m.device for m in variables["tail_delvto"].moves] == [
+        "@n.xdut.xota.x10.nsg13_hv_pmos[delvto]"]
+
+
+def test_half_of_shared_nets_fails(tmp_path):
+    with pytest.raises(candidates.CandidateError, match="can't be told apart"):
+        load_extracted(tmp_path, "candidates_half_load.toml")
+
+
+def test_missing_finger_fails(tmp_path):
+    with pytest.raises(candidates.CandidateError, match="add up to 10 um2, the schematic to 20"):
+        load_extracted(tmp_path, "candidates_good.toml", drop=["X2"])
+
+
+def test_unmapped_device_fails(tmp_path):
+    with pytest.raises(candidates.CandidateError, match="no extracted device"):
+        load_extracted(tmp_path, "candidates_good.toml", drop=["X4"])
+
+
+# ------------------------------------------------------------------------------
+# Statistical header
+# ------------------------------------------------------------------------------
+
+KIT = os.path.join(CASES, "kit")
+
+
+def header(*lines):
+    return "\n".join(["* tt", f".lib {KIT}/cornerMOShv.lib mos_tt",
+                      f".lib {KIT}/cornerRES.lib res_typ", *lines, ".temp 27"]) + "\n"
+
+
+def test_statistical_header():
+    text = runner.statistical_header(header(".option seed=1 method=gear"), 104)
+    assert f".lib {KIT}/cornerMOShv.lib mos_tt_mismatch" in text.splitlines()
+    assert f".lib {KIT}/cornerRES.lib res_typ_mismatch" in text.splitlines()
+    assert ".option seed=104 method=gear" in text.splitlines()
+    assert "seed=1 " not in text
+
+
+def test_statistical_header_adds_a_seed():
+    text = runner.statistical_header(header(), 7)
+    assert text.splitlines()[-1] == ".option seed=7"
+
+
+@pytest.mark.parametrize("text, message", [
+    (header().replace("mos_tt", "mos_ss"), "no section mos_ss_mismatch"),
+    ("\n".join(header().splitlines()[:2]), "no cornerRES.lib"),
+    (header().replace(KIT, "/nonexistent"), "can't read"),
+])
+def test_bad_statistical_header_fails(text, message):
+    with pytest.raises(runner.RunError, match=message):
+        runner.statistical_header(text, 3)
+
+
+def test_input_amplitude_makes_up_the_source_drop():
+    # 2 Vpp at gain 8 is 62.5 mV a side, and 50 Ohm against 4 kOhm adds 1.25 %
+    assert runner.INPUT_AMPLITUDE == pytest.approx(0.0625 * 1.0125, rel=1e-9)
+
+
+def test_amplitude_off_by_more_than_a_percent_fails(tmp_path):
+    record(tmp_path / "thd.dat", vpp=1.97)
+    with pytest.raises(runner.RunError, match="not 2 Vpp"):
+        runner.parse_log(canned_log(), point(), str(tmp_path))
+
+
+def test_amplitude_within_a_percent_passes(tmp_path):
+    record(tmp_path / "thd.dat", vpp=2.015)
+    assert runner.parse_log(canned_log(), point(), str(tmp_path))["fund_vpp"] == pytest.approx(
+        2.015, rel=1e-3)
+
+
+def test_spread_figure_gets_the_free_places():
+    # Offset is 96 % explained by o1, so o2 loses to THD's second and third
+    # variables although its effect is the larger one against its limit
+    effects = {"o1": {"thd": 0.0, "gain": 0.0, "offset": 5.0},
+               "o2": {"thd": 0.0, "gain": 0.0, "offset": 1.0},
+               "g1": {"thd": 0.0, "gain": 0.1, "offset": 0.0}}
+    for name, value in (("t1", 1.0), ("t2", 0.9), ("t3", 0.8), ("t4", 0.7)):
+        effects[name] = {"thd": value, "gain": 0.0, "offset": 0.0}
+    scales = {"thd": 14.0, "gain": 1.5, "offset": 10.0}
+    kept, left = screen.select(effects, scales, keep=5)
+    assert kept == ["t1", "g1", "o1", "t2", "t3"]
+    assert left["thd"] == pytest.approx(0.49 / (1 + 0.81 + 0.64 + 0.49))
+    assert left["offset"] == pytest.approx(1 / 26)

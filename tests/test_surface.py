@@ -202,3 +202,46 @@ def test_pick_worst_refuses_nan_and_nothing():
         surface.pick_worst([("a", -70.0), ("b", float("nan"))], "max")
     with pytest.raises(surface.SampleError):
         surface.pick_worst([], "max")
+
+
+# ------------------------------------------------------------------------------
+# Predicted spread against a direct sample
+# ------------------------------------------------------------------------------
+
+def test_spread_of_a_linear_surface():
+    # 2 z1 - 1 z2 over unit normals: sigma sqrt(5); the box inputs only shift it
+    linear = np.zeros(INPUTS)
+    linear[:BOX] = [4.0, -3.0]
+    linear[BOX:BOX + 2] = [2.0, -1.0]
+    spread = surface.predicted_spread(planted(linear=linear), [0.5, -1.0])
+    assert spread == pytest.approx(np.sqrt(5), rel=0.02)
+
+
+def test_spread_of_a_square():
+    # z1^2 has a variance of 2
+    matrix = np.zeros((INPUTS, INPUTS))
+    matrix[BOX, BOX] = 1.0
+    assert surface.predicted_spread(planted(matrix=matrix), [0, 0]) == pytest.approx(
+        np.sqrt(2), rel=0.03)
+
+
+def test_spread_sees_box_and_mismatch_cross_terms():
+    # 0.5 t z1: the spread grows with the fixed temperature
+    matrix = np.zeros((INPUTS, INPUTS))
+    matrix[TEMP, BOX] = matrix[BOX, TEMP] = 0.25
+    model = planted(matrix=matrix)
+    assert surface.predicted_spread(model, [0, 1.0]) == pytest.approx(0.5, rel=0.02)
+    assert surface.predicted_spread(model, [0, -0.2]) == pytest.approx(0.1, rel=0.02)
+
+
+def test_spread_needs_mismatch_inputs():
+    with pytest.raises(ValueError):
+        surface.predicted_spread(planted(), np.zeros(INPUTS))
+
+
+def test_sample_spread():
+    assert surface.sample_spread([1.0, 2.0, 3.0, 4.0]) == pytest.approx(np.std([1, 2, 3, 4], ddof=1))
+    with pytest.raises(surface.SampleError, match="too few"):
+        surface.sample_spread([1.0, 2.0])
+    with pytest.raises(surface.SampleError, match="nan"):
+        surface.sample_spread([1.0, float("nan"), 2.0])

@@ -68,3 +68,33 @@ def test_normalised_box():
     assert worstcase.to_physical([-1, -1]) == pytest.approx((3.0, -40.0))
     assert worstcase.to_physical([1, 1]) == pytest.approx((3.6, 85.0))
     assert worstcase.to_normal(3.3, 22.5) == pytest.approx([0.0, 0.0])
+
+
+# ------------------------------------------------------------------------------
+# Checks of the search's own result
+# ------------------------------------------------------------------------------
+
+def test_worst_point_at_least_as_bad_as_nominal():
+    worstcase.check_worst_point(-84.0, -83.2)
+    worstcase.check_worst_point(-84.0, -84.0)
+    with pytest.raises(worstcase.BenchError, match="better than the nominal"):
+        worstcase.check_worst_point(-83.2, -84.0)
+    with pytest.raises(worstcase.BenchError):
+        worstcase.check_worst_point(-84.0, float("nan"))
+
+
+def test_spread_bound():
+    worstcase.check_spread(0.8)
+    worstcase.check_spread(worstcase.SPREAD_BOUND)
+    with pytest.raises(worstcase.BenchError, match="under 50 %"):
+        worstcase.check_spread(0.3)
+    with pytest.raises(worstcase.BenchError):
+        worstcase.check_spread(float("nan"))
+
+
+def test_run_budget_holds_the_spread_samples():
+    # screen, sample, worst points, refits and seeded samples within the limit
+    from variation import candidates, surface
+    runs = (candidates.MAX_CANDIDATES + 1 + surface.minimum_points(worstcase.BOX + 6, 4)
+            + 3 + worstcase.REFITS + len(worstcase.SPREAD_SEEDS))
+    assert runs <= worstcase.RUN_LIMIT

@@ -13,7 +13,7 @@ import numpy as np
 KIT_MODELS      = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
 MOS_MISMATCH    = "sg13g2_moshv_mismatch.lib"
 RES_MISMATCH    = "resistors_mod_mismatch.lib"
-MAX_CANDIDATES  = 50
+MAX_CANDIDATES  = 44
 MOS_MODELS      = ("sg13_hv_nmos", "sg13_hv_pmos")
 RES_MODEL       = "rppd"
 DUT             = "xdut"
@@ -178,7 +178,33 @@ def res_area(instance):
             * (device_value(instance, "b", 0.0) + 1) * 1e12)
 
 
-def pair_variables(entry, cells, top, mos, rppd):
+def mos_sigma(mos, model, parameter, devices):
+    if parameter not in ("delvto", "factuo"):
+        raise CandidateError(f"can't vary {parameter} of {model}")
+    return mos[model][parameter] / math.sqrt(sum(mos_area(d) for d in devices))
+
+
+def device_path(holder, device, model, parameter):
+    if model == RES_MODEL:
+        return f"@n.{DUT}.{holder}.{device.lower()}.nr1[l]"
+    return f"@n.{DUT}.{holder}.{device.lower()}.n{model}[{parameter}]"
+
+
+def side_model(name, devices):
+    models = {instance.model for side in devices for instance in side}
+    if len(models) != 1 or not models <= set(MOS_MODELS + (RES_MODEL,)):
+        raise CandidateError(f"{name}: devices must share one of {MOS_MODELS + (RES_MODEL,)}, "
+                             f"found {sorted(models)}")
+    return models.pop()
+
+
+def pair_variables(entry, cells, top, mos, rppd, layout=None):
+    """Difference variables of a matched pair, and with common = true its common part.
+
+    A difference moves the sides by +sigma/2 and -sigma/2 of their difference,
+    a common part moves both by the sigma of their mean, so the two together
+    carry each side's own sigma.
+    """
     name = entry.get("name", "?")
     cell = entry.get("cell")
     sides = [entry.get("a", []), entry.get("b", [])]
@@ -186,39 +212,131 @@ def pair_variables(entry, cells, top, mos, rppd):
         raise CandidateError(f"pair {name}: needs cell and the devices of sides a and b")
     holder = top_instance(cells, top, cell)
 
-    devices = [[resolve(cells, cell, device) for device in side] for side in sides]
-    models = {instance.model for side in devices for instance in side}
-    if len(models) != 1 or not models <= set(MOS_MODELS + (RES_MODEL,)):
-        raise CandidateError(f"pair {name}: devices must share one of {MOS_MODELS + (RES_MODEL,)}, "
-                             f"found {sorted(models)}")
-    model = models.pop()
-
-    if model == RES_MODEL:
-        if entry.get("vary", ["rsh"]) != ["rsh"]:
-            raise CandidateError(f"pair {name}: rppd pairs vary rsh only")
-        side_sigma = [rppd / math.sqrt(sum(res_area(d) for d in side)) for side in devices]
-        sigma = math.hypot(*side_sigma)
-        variable = Variable(f"{name}_rsh", "rsh", sigma)
-        for sign, side_names in zip((0.5, -0.5), sides):
-            for device in side_names:
-                path = f"@n.{DUT}.{holder}.{device.lower()}.nr1[l]"
-                variable.moves.append(Move(path, "l", sign * sigma, True))
-        return [variable]
+    devices = [[resolve(schematic_cells(cells, layout), cell, device) for device in side]
+               for side in sides]
+    model = side_model(f"pair {name}", devices)
+    targets = [placed_devices(cells, layout, cell, side, f"pair {name}") for side in sides]
+    vary = entry.get("vary", ["rsh"] if model == RES_MODEL else ["delvto", "factuo"])
+    if model == RES_MODEL and vary != ["rsh"]:
+        raise CandidateError(f"pair {name}: rppd pairs vary rsh only")
 
     variables = []
-    for parameter in entry.get("vary", ["delvto", "factuo"]):
-        if parameter not in ("delvto", "factuo"):
-            raise CandidateError(f"pair {name}: can't vary {parameter}")
-        coefficient = mos[model][parameter]
-        side_sigma = [coefficient / math.sqrt(sum(mos_area(d) for d in side)) for side in devices]
-        sigma = math.hypot(*side_sigma)
+    for parameter in vary:
+        if model == RES_MODEL:
+            side_sigma = [rppd / math.sqrt(sum(res_area(d) for d in side)) for side in devices]
+        else:
+            side_sigma = [mos_sigma(mos, model, parameter, side) for side in devices]
+        relative = model == RES_MODEL
+        key = "l" if relative else parameter
+
+        difference = Variable(f"{name}_{parameter}", parameter, math.hypot(*side_sigma))
+        for sign, side in zip((0.5, -0.5), targets):
+            for device in side:
+                difference.moves.append(Move(device_path(holder, device, model, key), key,
+                                             sign * difference.sigma, relative))
+        variables.append(difference)
+
+        if entry.get("common", False):
+            common = Variable(f"{name}_{parameter}_common", parameter,
+                              math.hypot(*side_sigma) / 2)
+            for side in targets:
+                for device in side:
+                    common.moves.append(Move(device_path(holder, device, model, key), key,
+                                             common.sigma, relative))
+            variables.append(common)
+    return variables
+
+
+def single_variables(entry, cells, top, mos, rppd, layout=None):
+    """Variables of one unpaired device, drawn as one or more instances."""
+    name = entry.get("name", "?")
+    cell = entry.get("cell")
+    names = entry.get("devices", [])
+    if not cell or not names:
+        raise CandidateError(f"single {name}: needs cell and devices")
+    holder = top_instance(cells, top, cell)
+    devices = [resolve(schematic_cells(cells, layout), cell, device) for device in names]
+    model = side_model(f"single {name}", [devices])
+    targets = placed_devices(cells, layout, cell, names, f"single {name}")
+    vary = entry.get("vary", ["rsh"] if model == RES_MODEL else ["delvto"])
+
+    variables = []
+    for parameter in vary:
+        if model == RES_MODEL:
+            if parameter != "rsh":
+                raise CandidateError(f"single {name}: rppd varies rsh only")
+            sigma = rppd / math.sqrt(sum(res_area(d) for d in devices))
+            key, relative = "l", True
+        else:
+            sigma = mos_sigma(mos, model, parameter, devices)
+            key, relative = parameter, False
         variable = Variable(f"{name}_{parameter}", parameter, sigma)
-        for sign, side_names in zip((0.5, -0.5), sides):
-            for device in side_names:
-                path = f"@n.{DUT}.{holder}.{device.lower()}.n{model}[{parameter}]"
-                variable.moves.append(Move(path, parameter, sign * sigma, False))
+        for device in targets:
+            variable.moves.append(Move(device_path(holder, device, model, key), key,
+                                       sigma, relative))
         variables.append(variable)
     return variables
+
+
+# ------------------------------------------------------------------------------
+# Extracted cells
+# ------------------------------------------------------------------------------
+
+def schematic_cells(cells, layout):
+    """Cells whose instance names and sizes give the sigmas: the schematic where drawn."""
+    if not layout:
+        return cells
+    merged = dict(cells)
+    merged.update({name: layout[name] for name in layout})
+    return merged
+
+
+def connection(instance):
+    """What an extracted finger shares with its schematic device: model and nets."""
+    if instance.model == RES_MODEL:
+        return (instance.model, frozenset(instance.nodes[:2]))
+    drain, gate, source, bulk = instance.nodes[:4]
+    return (instance.model, gate, frozenset((drain, source)), bulk)
+
+
+def device_size(instance):
+    if instance.model == RES_MODEL:
+        return res_area(instance)
+    return mos_area(instance)
+
+
+def placed_devices(cells, layout, cell, names, where):
+    """Instance names to move in the simulated netlist of a cell.
+
+    Where the cell is drawn, its extraction has other names and one instance a
+    finger, so each schematic device is found by its model and nets. Every
+    schematic device on those nets must be listed here, and the fingers found
+    must add up to the schematic's area, or the variable is unmapped.
+    """
+    if not layout or cell not in layout:
+        return [name.lower() for name in names]
+    schematic = layout[cell]
+    if cell not in cells:
+        raise CandidateError(f"{where}: subckt {cell} is not in the simulated netlists")
+    extracted = cells[cell]
+
+    listed = {name.lower() for name in names}
+    keys = {connection(resolve(layout, cell, name)) for name in names}
+    sharing = {key for key, instance in schematic.items() if connection(instance) in keys}
+    if sharing - listed:
+        raise CandidateError(f"{where}: {', '.join(sorted(sharing - listed))} share nets with "
+                             f"{', '.join(sorted(listed))} and can't be told apart after extraction")
+    fingers = [key for key, instance in extracted.items()
+               if instance.model in MOS_MODELS + (RES_MODEL,) and connection(instance) in keys]
+    if not fingers:
+        raise CandidateError(f"{where}: no extracted device of {cell} on the nets of "
+                             f"{', '.join(sorted(listed))}")
+    drawn = sum(device_size(extracted[key]) for key in fingers)
+    wanted = sum(device_size(schematic[key]) for key in listed)
+    if not math.isclose(drawn, wanted, rel_tol=0.02):
+        raise CandidateError(f"{where}: extracted devices of {', '.join(sorted(listed))} in {cell} "
+                             f"add up to {drawn:.4g} um2, the schematic to {wanted:.4g} um2")
+    return fingers
 
 
 def power_shares(units, ends):
@@ -291,7 +409,7 @@ def units_between(instances, ends, name):
     return sorted(found, key=lambda key: list(instances).index(key))
 
 
-def segment_variable(entry, cells, top, rppd):
+def segment_variable(entry, cells, top, rppd, layout=None):
     name = entry.get("name", "?")
     cell = entry.get("cell")
     names = entry.get("units", [])
@@ -299,6 +417,8 @@ def segment_variable(entry, cells, top, rppd):
         names = units_between(cells.get(cell, {}), entry["ends"], name)
     if not cell or not names:
         raise CandidateError(f"segment {name}: needs cell and its units or ends")
+    if layout and cell in layout:
+        raise CandidateError(f"segment {name}: {cell} is drawn, and segments are schematic only")
     holder = top_instance(cells, top, cell)
     units = [resolve(cells, cell, unit) for unit in names]
     wrong = [u.name for u in units if u.model != RES_MODEL]
@@ -317,6 +437,15 @@ def segment_variable(entry, cells, top, rppd):
     return variable
 
 
+def drawn_cells(cells, schematics):
+    """{cell: schematic instances} of the cells simulated from their layout."""
+    drawn = {}
+    for cell, instances in schematics.items():
+        if cell in cells and set(instances) - set(cells[cell]):
+            drawn[cell] = instances
+    return drawn
+
+
 def top_instance(cells, top, cell):
     holders = [name for name, instance in cells.get(top, {}).items() if instance.model == cell]
     if len(holders) != 1:
@@ -324,8 +453,15 @@ def top_instance(cells, top, cell):
     return holders[0]
 
 
-def load(path, netlists, top="pga_top", models=KIT_MODELS):
-    """Return (variables, excluded) from a candidates file and the netlists."""
+def load(path, netlists, top="pga_top", models=KIT_MODELS, schematics=(), everything=False,
+         limit=MAX_CANDIDATES):
+    """Return (variables, excluded) from a candidates file and the netlists.
+
+    schematics are the schematic netlists of cells that the simulated netlists
+    hold as extracted layouts. A cell counts as drawn where its simulated
+    subckt lacks instances that its schematic has. Entries with search = false
+    are left out unless everything is asked for, as the screen record does.
+    """
     try:
         with open(path, "rb") as handle:
             table = tomllib.load(handle)
@@ -338,12 +474,25 @@ def load(path, netlists, top="pga_top", models=KIT_MODELS):
     if top not in cells:
         raise CandidateError(f"subckt {top} is not in the netlists")
     mos, rppd = kit_mismatch(models)
+    layout = drawn_cells(cells, read_subcircuits(schematics) if schematics else {})
+
+    def chosen(kind):
+        entries = []
+        for entry in table.get(kind, []):
+            if entry.get("search", True) is False and not entry.get("reason"):
+                raise CandidateError(f"{kind} {entry.get('name', '?')}: left out of the search "
+                                     f"with no reason")
+            if everything or entry.get("search", True):
+                entries.append(entry)
+        return entries
 
     variables = []
-    for entry in table.get("pair", []):
-        variables += pair_variables(entry, cells, top, mos, rppd)
-    for entry in table.get("segment", []):
-        variables.append(segment_variable(entry, cells, top, rppd))
+    for entry in chosen("pair"):
+        variables += pair_variables(entry, cells, top, mos, rppd, layout)
+    for entry in chosen("single"):
+        variables += single_variables(entry, cells, top, mos, rppd, layout)
+    for entry in chosen("segment"):
+        variables.append(segment_variable(entry, cells, top, rppd, layout))
     excluded = table.get("excluded", [])
     for entry in excluded:
         if not entry.get("reason"):
@@ -351,8 +500,8 @@ def load(path, netlists, top="pga_top", models=KIT_MODELS):
 
     if not variables:
         raise CandidateError(f"{path}: no candidates")
-    if len(variables) > MAX_CANDIDATES:
-        raise CandidateError(f"{len(variables)} candidates, at most {MAX_CANDIDATES}")
+    if len(variables) > limit:
+        raise CandidateError(f"{len(variables)} candidates, at most {limit}")
     names = [v.name for v in variables]
     if len(set(names)) != len(names):
         raise CandidateError("candidate names repeat")

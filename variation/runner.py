@@ -15,7 +15,10 @@ from . import spectrum
 WORKERS         = 3
 RUN_TIMEOUT_S   = 300
 FUNDAMENTAL_HZ  = 10e3
-INPUT_AMPLITUDE = 0.0625
+GAIN_THD        = 8
+OUTPUT_VPP      = 2.0
+OUTPUT_TOLERANCE = 0.01
+STRING_OHM      = 36e3
 STEP_AMPLITUDE  = 0.03
 SOURCE_OHM      = 50
 LOAD_OHM        = 10e3
@@ -25,6 +28,13 @@ FIGURES         = ("thd_dbc", "hd2_dbc", "hd3_dbc", "fund_vpp", "gain_error_pct"
 VALUE           = re.compile(r"^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 TEMPERATURE     = re.compile(r"Doing analysis at TEMP = ([-+\d.eE]+)")
 ERROR           = re.compile(r"^\s*error\b|\berror:|timestep too small|failed!", re.I)
+STATISTICAL_LIBS = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib",
+                    "cornerHBT.lib")
+
+# The source drives the input part of the string, Rtot / (1 + G), through
+# 50 Ohm, so the drop across it is made up to keep 2 Vpp at the output
+INPUT_AMPLITUDE = (OUTPUT_VPP / 4 / GAIN_THD
+                   * (1 + SOURCE_OHM * (1 + GAIN_THD) / STRING_OHM))
 
 
 class RunError(Exception):
@@ -37,6 +47,7 @@ class Point:
     vdd: float
     temp: float
     values: dict = field(default_factory=dict)
+    seed: int = None
 
 
 @dataclass
@@ -55,13 +66,43 @@ class Setup:
 # Deck
 # ------------------------------------------------------------------------------
 
-def deck(point, setup):
+def statistical_header(text, seed):
+    """The corner's header with the kit's mismatch sections and a fixed seed."""
+    lines, changed, seeded = [], [], False
+    for line in text.splitlines():
+        words = line.split()
+        if (len(words) == 3 and words[0].lower() == ".lib"
+                and os.path.basename(words[1]) in STATISTICAL_LIBS
+                and not words[2].endswith("_mismatch")):
+            section = words[2] + "_mismatch"
+            try:
+                with open(words[1]) as handle:
+                    library = handle.read()
+            except OSError as error:
+                raise RunError(f"{words[1]}: can't read ({error.strerror})")
+            if not re.search(rf"^\.lib\s+{re.escape(section)}\s*$", library, re.M | re.I):
+                raise RunError(f"{words[1]} has no section {section}")
+            line = f".lib {words[1]} {section}"
+            changed.append(os.path.basename(words[1]))
+        elif re.match(r"^\.options?\s.*\bseed\s*=", line, re.I):
+            line = re.sub(r"\bseed\s*=\s*\S+", f"seed={seed}", line, flags=re.I)
+            seeded = True
+        lines.append(line)
+    for name in ("cornerMOShv.lib", "cornerRES.lib"):
+        if name not in changed:
+            raise RunError(f"the header has no {name} section to draw mismatch from")
+    if not seeded:
+        lines.append(f".option seed={seed}")
+    return "\n".join(lines) + "\n"
+
+
+def deck(point, setup, header=None):
     core = setup.vdd_core
     cm = point.vdd / 2
     step = STEP_AMPLITUDE
     lines = [
         f"* PGA worst-case testbench, run {point.label}",
-        f".include {setup.header}",
+        f".include {header or setup.header}",
         f".include {setup.netlist}",
         f".include {os.path.join(setup.root, 'spice', 'pga_top.spice')}",
         f".include {os.path.join(setup.root, 'build', 'netlist', 'pga_ctrl.spice')}",
@@ -80,7 +121,7 @@ def deck(point, setup):
         f"vcore  vdd_core 0  {core:.6g}",
         "vvss   vss      0  0",
         "",
-        "* Gain code 3 (gain 8)",
+        f"* Gain code 3 (gain {GAIN_THD})",
         f"vgain0 gain0    0  {core:.6g}",
         f"vgain1 gain1    0  {core:.6g}",
         "vgain2 gain2    0  0",
@@ -88,10 +129,10 @@ def deck(point, setup):
         "* Sources behind 50 Ohm a side, load across the outputs",
         f"vcm    cm       0  {cm:.6g}",
         "vstepp stepp    cm pwl(0 0 1 0)",
-        f"vsinp  sinp     stepp sin(0 {INPUT_AMPLITUDE:g} {FUNDAMENTAL_HZ:g})",
+        f"vsinp  sinp     stepp sin(0 {INPUT_AMPLITUDE:.9g} {FUNDAMENTAL_HZ:g})",
         f"rsrcp  sinp     inp {SOURCE_OHM}",
         "vstepn stepn    cm pwl(0 0 1 0)",
-        f"vsinn  sinn     stepn sin(0 {-INPUT_AMPLITUDE:g} {FUNDAMENTAL_HZ:g})",
+        f"vsinn  sinn     stepn sin(0 {-INPUT_AMPLITUDE:.9g} {FUNDAMENTAL_HZ:g})",
         f"rsrcn  sinn     inn {SOURCE_OHM}",
         f"rload  outp     outn {LOAD_OHM:g}",
         f"cloadp outp     vss {LOAD_FARAD:g}",
@@ -209,6 +250,8 @@ def parse_log(text, point, folder):
         thd = spectrum.analyse(os.path.join(folder, "thd.dat"), FUNDAMENTAL_HZ)
     except spectrum.RecordError as error:
         raise RunError(f"{where}: {error}")
+    if abs(thd["fund_vpp"] / OUTPUT_VPP - 1) > OUTPUT_TOLERANCE:
+        raise RunError(f"{where}: THD taken at {thd['fund_vpp']:.4g} Vpp, not {OUTPUT_VPP:g} Vpp")
     gain = (values["out_high"] - values["out_low"]) / swing
     return {
         "thd_dbc":        thd["thd_dbc"],
@@ -235,16 +278,25 @@ class Runner:
     def one(self, point):
         folder = os.path.join(self.setup.folder, point.label)
         os.makedirs(folder, exist_ok=True)
-        for name in ("thd.dat", "run.log"):
+        for name in ("thd.dat", "run.log", "run.err"):
             if os.path.exists(os.path.join(folder, name)):
                 os.remove(os.path.join(folder, name))
+        header = None
+        if point.seed is not None:
+            with open(self.setup.header) as handle:
+                text = handle.read()
+            header = os.path.join(folder, "header.spice")
+            with open(header, "w") as handle:
+                handle.write(statistical_header(text, point.seed))
         with open(os.path.join(folder, "run.sp"), "w") as handle:
-            handle.write(deck(point, self.setup))
+            handle.write(deck(point, self.setup, header))
 
-        with open(os.path.join(folder, "run.log"), "w") as log:
+        # ngspice's notes on stderr cut into its printed values when both share
+        # one file, so the two streams are kept apart and read one after the other
+        with open(os.path.join(folder, "run.log"), "w") as log, \
+                open(os.path.join(folder, "run.err"), "w") as err:
             process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
-                                       stdout=log, stderr=subprocess.STDOUT,
-                                       stdin=subprocess.DEVNULL)
+                                       stdout=log, stderr=err, stdin=subprocess.DEVNULL)
             timer = threading.Timer(RUN_TIMEOUT_S, process.kill)
             timer.start()
             try:
@@ -257,8 +309,10 @@ class Runner:
             self.cpu_s += cpu
             self.cpu_max_s = max(self.cpu_max_s, cpu)
 
-        with open(os.path.join(folder, "run.log"), errors="replace") as log:
-            text = log.read()
+        text = ""
+        for name in ("run.log", "run.err"):
+            with open(os.path.join(folder, name), errors="replace") as log:
+                text += log.read() + "\n"
         if process.returncode != 0:
             raise RunError(f"run {point.label} ({folder}): ngspice exited with {process.returncode}")
         return parse_log(text, point, folder)

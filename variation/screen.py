@@ -7,13 +7,25 @@ import math
 KEEP = 6
 
 
+def shares_left(effects, kept, figures):
+    """{figure: share of its linear variance that the kept variables leave out}."""
+    left = {}
+    for figure in figures:
+        total = sum(change[figure] ** 2 for change in effects.values())
+        out = sum(change[figure] ** 2 for name, change in effects.items() if name not in kept)
+        left[figure] = out / total if total > 0 else 0.0
+    return left
+
+
 def select(effects, scales, keep=KEEP):
-    """Keep the variables that move the figures most, each against its limit.
+    """Keep the variables that move the figures most.
 
     effects: {variable: {figure: change per sigma}}, scales: {figure: distance
-    to its limit}. Each figure first gets its own largest variable, then the
-    rest are filled by their largest scaled effect on any figure. Returns the
-    kept names in order and {figure: share of its linear variance left out}.
+    to its limit}. Each figure first gets its own largest variable against its
+    limit. Each further place goes to the variable that most reduces the
+    largest share of a figure's linear variance still left out, so that a
+    figure spread over many devices gets enough of them for its surface to
+    carry its spread. Returns the kept names in order and the shares left out.
     """
     if not effects:
         raise ValueError("no variables to screen")
@@ -28,16 +40,11 @@ def select(effects, scales, keep=KEEP):
         top = max(scaled, key=lambda name: scaled[name][figure])
         if top not in kept and len(kept) < keep:
             kept.append(top)
-    ranked = sorted(scaled, key=lambda name: -max(scaled[name].values()))
-    for name in ranked:
-        if len(kept) >= keep:
-            break
-        if name not in kept:
-            kept.append(name)
 
-    left = {}
-    for figure in scales:
-        total = sum(change[figure] ** 2 for change in effects.values())
-        out = sum(change[figure] ** 2 for name, change in effects.items() if name not in kept)
-        left[figure] = out / total if total > 0 else 0.0
-    return kept, left
+    while len(kept) < min(keep, len(effects)):
+        def worst_left(name):
+            left = shares_left(effects, kept + [name], scales)
+            return max(left.values()), -max(scaled[name].values())
+        kept.append(min((name for name in effects if name not in kept), key=worst_left))
+
+    return kept, shares_left(effects, kept, scales)

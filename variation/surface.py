@@ -263,6 +263,31 @@ def worst_point(model, kind, box, radius, **options):
     raise ValueError(f"unknown kind of worst '{kind}'")
 
 
+def predicted_spread(model, fixed, count=20000, seed=11):
+    """Standard deviation of a surface with its first inputs fixed and the rest
+    drawn as independent unit normals, as the mismatch variables are."""
+    fixed = np.asarray(fixed, dtype=float)
+    free = model.inputs - len(fixed)
+    if free < 1:
+        raise ValueError("no mismatch inputs left to draw")
+    draws = np.random.default_rng(seed).standard_normal((count, free))
+    x = np.hstack([np.tile(fixed, (count, 1)), draws])
+    values = model(x)
+    if not np.all(np.isfinite(values)):
+        raise SampleError("surface is not finite over the draws")
+    return float(np.std(values, ddof=1))
+
+
+def sample_spread(values):
+    """Standard deviation of a direct sample, at least three finite values."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 3:
+        raise SampleError(f"{values.size} values are too few for a spread")
+    if not np.all(np.isfinite(values)):
+        raise SampleError("sample holds nan or inf")
+    return float(np.std(values, ddof=1))
+
+
 def pick_worst(items, kind):
     """Worst (label, value) pair: 'max' by value, 'abs' by magnitude. Ties keep the first."""
     items = list(items)

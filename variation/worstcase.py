@@ -25,6 +25,10 @@ SAMPLE_SEED    = 1
 SEARCH_SEED    = 7
 REFITS         = 2
 RUN_LIMIT      = 120
+SCREEN_LIMIT   = 100
+LEAVES         = ("pga_ota", "pga_cmfb", "pga_bias", "pga_rnet", "pga_lvlshift")
+SPREAD_SEEDS   = tuple(range(101, 109))
+SPREAD_BOUND   = 0.5
 THD_LIMIT_DBC  = -70.0
 THD_FIT_DB     = 1.0
 MIN_MARGIN_DB  = 1.0
@@ -83,14 +87,18 @@ def table(rows, header):
 # Flow
 # ------------------------------------------------------------------------------
 
-def run(settings, candidates_path, root):
+def run(settings, candidates_path, root, screen_only=False):
     top = os.path.join(root, "spice", "pga_top.spice")
     logic = os.path.join(root, "build", "netlist", "pga_ctrl.spice")
-    for path in (logic, top):
+    schematics = [os.path.join(root, "build", "netlist", f"{cell}.spice") for cell in LEAVES]
+    for path in [logic, top] + schematics:
         if not os.path.isfile(path):
             raise BenchError(f"{path} is missing")
     netlists = [settings["SIGNOFF_NETLIST"], top]
-    variables, excluded = candidates.load(candidates_path, netlists)
+    variables, excluded = candidates.load(candidates_path, netlists, schematics=schematics,
+                                          everything=screen_only,
+                                          limit=SCREEN_LIMIT if screen_only else
+                                          candidates.MAX_CANDIDATES)
     by_name = {variable.name: variable for variable in variables}
     print(f"corner {settings['SIGNOFF_CORNER']}, process {settings['SIGNOFF_PROCESS']}, "
           f"{len(variables)} candidates, {len(excluded)} exclusions")
@@ -101,7 +109,7 @@ def run(settings, candidates_path, root):
                          header=os.path.abspath(settings["SIGNOFF_HEADER"]),
                          netlist=os.path.abspath(settings["SIGNOFF_NETLIST"]),
                          root=os.path.abspath(root), vdd_core=settings["SIGNOFF_VDD_CORE"],
-                         limit=RUN_LIMIT,
+                         limit=len(variables) + 1 if screen_only else RUN_LIMIT,
                          includes=runner.standard_cells([settings["SIGNOFF_NETLIST"], logic]))
     pool = runner.Runner(setup)
     vdd, temp = settings["SIGNOFF_VDD"], settings["SIGNOFF_TEMP"]
@@ -128,6 +136,10 @@ def run(settings, candidates_path, root):
     for figure in WORST:
         print(f"variance of {figure} left out by the kept variables: {100 * left[figure]:.1f} %")
     print()
+    if screen_only:
+        print(f"screened = {len(variables)}")
+        print(f"runs = {pool.count}")
+        return
 
     # Sample
     kept_variables = [by_name[name] for name in kept]
@@ -188,6 +200,26 @@ def run(settings, candidates_path, root):
         simulated.append((new.label, result))
         checked["thd_dbc"] = (new, result)
 
+    # Spread of the surface against the kit's own statistical samples
+    # The surface is trusted only where the sigma that it predicts at the
+    # corner reaches SPREAD_BOUND of the sigma of the seeded samples.
+    points = [runner.Point(f"statistical_{seed}", vdd, temp, seed=seed) for seed in SPREAD_SEEDS]
+    results = pool.run(points)
+    simulated += [(p.label, r) for p, r in zip(points, results)]
+    corner_u = to_normal(vdd, temp)
+    spread = {}
+    spread_rows = []
+    for figure in WORST:
+        predicted = surface.predicted_spread(models[figure], corner_u)
+        sampled = surface.sample_spread([r[figure] for r in results])
+        linear = math.sqrt(sum(effects[name][figure] ** 2 for name in effects))
+        spread[figure] = predicted / sampled if sampled > 0 else math.inf
+        spread_rows.append([figure, f"{predicted:.4g}", f"{linear:.4g}", f"{sampled:.4g}",
+                            f"{spread[figure]:.3f}", UNIT[figure]])
+    print(f"seeded statistical samples at the corner: seeds {SPREAD_SEEDS[0]} to {SPREAD_SEEDS[-1]}")
+    table(spread_rows, ["sigma of", "surface", "screen, all candidates", "samples",
+                        "surface / samples", "unit"])
+
     # Report
     rows = []
     for figure in WORST:
@@ -220,6 +252,11 @@ def run(settings, candidates_path, root):
     print(f"fit_error_db = {fit_error:.4f}")
     print(f"fit_error_gain_pct = {checked['gain_error_pct'][1]['gain_error_pct'] - worst['gain_error_pct'][1]:.5f}")
     print(f"fit_error_offset_mv = {checked['offset_mv'][1]['offset_mv'] - worst['offset_mv'][1]:.5f}")
+    print(f"thd_nominal_dbc = {nominal['thd_dbc']:.4f}")
+    print(f"thd_worst_point_dbc = {checked['thd_dbc'][1]['thd_dbc']:.4f}")
+    print(f"fund_vpp = {nominal['fund_vpp']:.4f}")
+    for figure in WORST:
+        print(f"spread_ratio_{figure.rsplit('_', 1)[0]} = {spread[figure]:.4f}")
     print(f"runs = {pool.count}")
     print(f"cpu_s = {pool.cpu_s:.1f}")
     print(f"run_cpu_max_s = {pool.cpu_max_s:.2f}")
@@ -227,15 +264,31 @@ def run(settings, candidates_path, root):
     if abs(fit_error) > THD_FIT_DB:
         raise BenchError(f"THD fit still misses its worst point by {fit_error:+.2f} dB "
                          f"after {REFITS} refits")
+    check_worst_point(nominal["thd_dbc"], checked["thd_dbc"][1]["thd_dbc"])
+    check_spread(spread["thd_dbc"])
+
+
+def check_worst_point(nominal_dbc, worst_dbc):
+    if not worst_dbc >= nominal_dbc:
+        raise BenchError(f"THD worst point re-simulates at {worst_dbc:.2f} dBc, better than "
+                         f"the nominal {nominal_dbc:.2f} dBc")
+
+
+def check_spread(ratio, bound=SPREAD_BOUND):
+    if not ratio >= bound:
+        raise BenchError(f"the THD surface predicts {100 * ratio:.0f} % of the sigma of the "
+                         f"seeded samples, under {100 * bound:.0f} %")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m variation.worstcase")
     parser.add_argument("--candidates", default=CANDIDATES)
     parser.add_argument("--root", default=os.getcwd(), help="project root")
+    parser.add_argument("--screen-only", action="store_true",
+                        help="screen every entry, those left out of the search too, and stop")
     options = parser.parse_args(argv)
     try:
-        run(environment(), options.candidates, options.root)
+        run(environment(), options.candidates, options.root, options.screen_only)
     except (BenchError, candidates.CandidateError, runner.RunError, surface.SampleError) as error:
         print(f"worstcase: {error}", file=sys.stderr)
         return 1
