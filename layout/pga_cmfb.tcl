@@ -81,7 +81,7 @@ proc resistor {name params x y length} {
 # Bottom channel, one Metal3 track a net
 # ------------------------------------------------------------------------------
 
-array set track {vss 2.0 vdd 3.2 outp 4.4 outn 5.6 vs 6.8 vr 8.0}
+array set track {vss 2.0 vdd 3.2 outp 4.4 vs 5.6 outn 6.8 vr 8.0}
 hwire $track(vss)  2.0 98.0
 hwire $track(vdd)  4.0 47.0
 hwire $track(outp) 6.0 100.0
@@ -339,7 +339,7 @@ foreach x {100.0 121.0} net {outp outn} {
 pin vss   metal3 2.0 1.8 3.0 2.2
 pin vdd   metal3 4.0 3.0 5.0 3.4
 pin outp  metal3 6.0 4.2 7.0 4.6
-pin outn  metal3 8.0 5.4 9.0 5.8
+pin outn  metal3 8.0 6.6 9.0 7.0
 pin cmc   metal3 66.0 27.8 67.0 28.2
 pin ibias metal1 66.0 [expr {$mirror_y + 2.62}] 67.0 [expr {$mirror_y + 2.82}]
 
