@@ -84,6 +84,18 @@ build/gds/%.gds: layout/%.tcl
 	  { tail -n 20 build/layout/$*/magic.log; exit 1; }
 	@test -s $@
 
+.PHONY: rules plots
+
+# Latch-up and wide-metal spacing figures of every GDS in build/gds, the
+# drawn ones and any copied in. With no GDS the glob stays literal and fails.
+rules: layout
+	$(PYTHON) tools/kit_rules.py build/gds/*.gds
+
+plots: $(LAYOUTS:%=doc/%_layout.png)
+
+doc/%_layout.png: build/gds/%.gds tools/layout_png.py
+	$(PYTHON) tools/layout_png.py $< $@
+
 # ------------------------------------------------------------------------------
 # Checks
 # ------------------------------------------------------------------------------
