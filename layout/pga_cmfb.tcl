@@ -61,7 +61,7 @@ proc pin {name layer x1 y1 x2 y2} {
 }
 
 # Magic draws rppd without EXTBlock, so each resistor cell gets its poly box
-# grown by 0.18 um as a mask hint. Hints on the top cell are lost in part
+# (body and 0.43 um heads) grown by 0.18 um as a mask hint. Hints on the top cell are lost in part
 # when Magic writes a large cell, hints on the device cell are not.
 proc resistor {name params x y length} {
     set cell [magic::gencell_makecell sg13g2::rppd {*}$params]
@@ -336,18 +336,15 @@ foreach x {100.0 121.0} net {outp outn} {
 # Ports
 # ------------------------------------------------------------------------------
 
-pin vss   metal3 2.0 1.8 3.0 2.2
-pin vdd   metal3 4.0 3.0 5.0 3.4
-pin outp  metal3 6.0 4.2 7.0 4.6
-pin outn  metal3 8.0 6.6 9.0 7.0
-pin cmc   metal3 66.0 27.8 67.0 28.2
+foreach {net x} {vss 2.0 vdd 4.0 outp 6.0 outn 8.0} {
+    pin $net metal3 $x [expr {$track($net) - 0.2}] [expr {$x + 1.0}] [expr {$track($net) + 0.2}]
+}
+pin cmc   metal3 66.0 [expr {$cmc_bus - 0.2}] 67.0 [expr {$cmc_bus + 0.2}]
 pin ibias metal1 66.0 [expr {$mirror_y + 2.62}] 67.0 [expr {$mirror_y + 2.82}]
 
 # ------------------------------------------------------------------------------
 # Output
 # ------------------------------------------------------------------------------
 
-select top cell
 gds write $::env(LAYOUT_GDS)
-writeall force
 quit -noprompt
