@@ -82,12 +82,12 @@ proc resistor {name params x y length} {
 # ------------------------------------------------------------------------------
 
 array set track {vss 2.0 vdd 3.2 outp 4.4 vs 5.6 outn 6.8 vr 8.0}
-hwire $track(vss)  2.0 98.0
+hwire $track(vss)  2.0 55.0
 hwire $track(vdd)  4.0 47.0
-hwire $track(outp) 6.0 100.0
-hwire $track(outn) 8.0 121.0
-hwire $track(vs)   15.0 110.5
-hwire $track(vr)   17.0 115.0
+hwire $track(outp) 6.0 93.5
+hwire $track(outn) 8.0 95.5
+hwire $track(vs)   15.0 74.0
+hwire $track(vr)   17.0 84.9
 
 # ------------------------------------------------------------------------------
 # Sense resistors and reference divider
@@ -310,27 +310,31 @@ drop 55.0 $sub_tap $track(vss)
 # MIM capacitors
 # ------------------------------------------------------------------------------
 
+# The capacitors sit above the mirror. Their feeds rise from the channel on
+# Metal4, which nothing else in the cell uses, so they cross the rows freely.
+proc rise {x net y high} {
+    global track
+    via $x $track($net) 3 4
+    vwire $x $track($net) $y metal4
+    via $x $y 4 $high
+}
+
 # CR, vr on the top plate and vss on the bottom
-place CR cap_cmim {w 26 l 26} 110.0 30.0
-drop 98.0 12.0 $track(vss)
-via 98.0 12.0 2 5
-rect metal5 97.5 12.0 98.5 17.5
-drop 115.0 12.0 $track(vr)
-via 115.0 12.0 2 6
-rect metal6 114.0 12.0 116.0 25.0
+place CR cap_cmim {w 26 l 26} 59.0 99.0
+rise 46.0 vss 86.5 5
+rise 60.0 vr 80.0 6
+rect metal6 59.0 80.0 61.0 90.0
 
 # CSP and CSN, outputs on the top plates and vs on the joined bottom plates
-place CSP cap_cmim {w 11.5 l 11.5} 103.0 58.0
-place CSN cap_cmim {w 11.5 l 11.5} 118.0 58.0
-rect metal5 109.0 56.0 112.0 60.0
-drop 110.5 49.0 $track(vs)
-via 110.5 49.0 2 5
-rect metal5 110.0 49.0 111.0 57.0
-foreach x {100.0 121.0} net {outp outn} {
-    drop $x 47.5 $track($net)
-    via $x 47.5 2 6
-    rect metal6 [expr {$x - 1.0}] 47.5 [expr {$x + 1.0}] 56.0
-}
+place CSP cap_cmim {w 11.5 l 11.5} 81.0 105.5
+place CSN cap_cmim {w 11.5 l 11.5} 81.0 90.0
+rect metal5 79.0 96.0 83.0 99.5
+rise 74.0 vs 97.75 5
+rect metal5 73.7 97.2 81.0 98.3
+rise 93.5 outp 105.5 6
+rect metal6 84.0 104.5 93.5 106.5
+rise 95.5 outn 90.0 6
+rect metal6 84.0 89.0 95.5 91.0
 
 # ------------------------------------------------------------------------------
 # Ports
