@@ -118,7 +118,7 @@ def wide_space(layout, tops, rule):
 
     None when no such pair lies within SEARCH times the rule's space.
     """
-    _, _, layer, width, run, _space = rule
+    _, _, layer, width, run, space = rule
     dbu = layout.dbu
     metal = region(layout, tops, layer)
     if metal.is_empty():
@@ -131,7 +131,7 @@ def wide_space(layout, tops, rule):
         return None
     wide_edges = wide.edges()
 
-    search = round(SEARCH * rule[5] / dbu)
+    search = round(SEARCH * space / dbu)
     least_run = round(run / dbu) + 1
     pairs = metal.space_check(search, False, db.Metrics.Euclidian, None, least_run)
     least = None
