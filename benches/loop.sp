@@ -61,8 +61,8 @@ vgain2   gain2    0 0
 * the voltage return ratio Tv = -v(ota side) / v(load side), run 2 drives
 * the current sources and gives the current return ratio Ti. Then
 * T = (Tv Ti - 1) / (Tv + Ti + 2), and the margin is read where |T| is 1.
-* A loop whose phase at 1 kHz is not near 0 deg is positive feedback and
-* gets a margin of -180 deg.
+* A loop whose phase at 10 Hz is not near 0 deg is positive feedback and
+* gets a margin of -180 deg. T at 10 Hz is the low-frequency loop gain.
 .csparam vcore = {vdd_core}
 
 .control
@@ -92,7 +92,7 @@ while n < 11
   alter @iproben[acmag] = 0
   alter @vprobep[acmag] = 1
   alter @vproben[acmag] = $&mode
-  ac dec 40 1k 1g
+  ac dec 40 10 1g
   let tv = -(v(otap) + mode * v(otan)) / (v(outp) + mode * v(outn))
   set run1 = $curplot
 
@@ -100,7 +100,7 @@ while n < 11
   alter @vproben[acmag] = 0
   alter @iprobep[acmag] = 1
   alter @iproben[acmag] = $&mode
-  ac dec 40 1k 1g
+  ac dec 40 10 1g
   let ip = (i(vprobep) + mode * i(vproben)) / 2
   let ti = -ip / (ip + 1)
   let t = ({$run1}.tv * ti - 1) / ({$run1}.tv + ti + 2)
@@ -110,12 +110,13 @@ while n < 11
   meas ac ph_unity find t_ph at=f_unity
   meas ac t_10k find t_db at=10k
   meas ac t_30k find t_db at=30k
+  let t_lf = t_db[0]
   let pm = 180 + ph_unity
   if abs(t_ph[0]) > 90
     let pm = -180
   end
   let f_mhz = f_unity / 1e6
-  echo "case $&n code $&code mode $&mode extra $&cvg F: unity $&f_mhz MHz, margin $&pm deg, T $&t_10k dB at 10 kHz, $&t_30k dB at 30 kHz"
+  echo "case $&n code $&code mode $&mode extra $&cvg F: unity $&f_mhz MHz, margin $&pm deg, T $&t_lf dB at 10 Hz, $&t_10k dB at 10 kHz, $&t_30k dB at 30 kHz"
 
   if n eq 0
     set pm_deg = "$&pm"
@@ -131,6 +132,9 @@ while n < 11
   if n eq 7
     set t_g8_10k_db = "$&t_10k"
     set t_g8_30k_db = "$&t_30k"
+  end
+  if n eq 9
+    set t_g16_lf_db = "$&t_lf"
   end
   if extra[n] eq 0
     if mode lt 0
@@ -154,6 +158,7 @@ echo "cm_ugf_mhz = $cm_ugf_mhz"
 echo "pm_vg_extra_deg = $pm_vg_extra_deg"
 echo "t_g8_10k_db = $t_g8_10k_db"
 echo "t_g8_30k_db = $t_g8_30k_db"
+echo "t_g16_lf_db = $t_g16_lf_db"
 echo "pm_min_deg = $pm_min"
 echo "cm_pm_min_deg = $cm_pm_min"
 .endc
