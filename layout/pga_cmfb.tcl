@@ -98,8 +98,7 @@ hwire $track(vr)   17.0 84.9
 # b RSN, c RRT and d RRB.
 set sense_y   62.0
 set sense_pad 47.75
-set sense_order {dummy c a b d d b a c dummy}
-foreach unit $sense_order index {0 1 2 3 4 5 6 7 8 9} {
+for {set index 0} {$index < 10} {incr index} {
     set x [expr {2.0 + 2.0 * $index}]
     resistor RS$index {w 0.5 l 95 bar 0 guard 0} $x $sense_y 95
     set sense_x($index) $x
@@ -134,7 +133,7 @@ foreach index {0 9} {
 }
 
 # ------------------------------------------------------------------------------
-# Diode-load degeneration RDC1 and RDC2, and RDEG
+# Diode-load degeneration RDC1 and RDC2
 # ------------------------------------------------------------------------------
 
 # RDC1 and RDC2 side by side between two dummies, vss at the top
@@ -150,12 +149,6 @@ foreach x {25.0 37.0} {
 }
 set load_bottom [expr {$load_y - $load_pad}]
 
-# RDEG, tb at the bottom end and ta at the top
-set deg_y 81.28
-resistor RDEG {w 1 l 57 bar 0 guard 0} 41.0 $deg_y 57
-set deg_top [expr {$deg_y + 28.78}]
-rect metal2 40.6 [expr {$deg_top - 0.2}] 43.15 [expr {$deg_top + 0.2}]
-
 # ------------------------------------------------------------------------------
 # Tail mirror, common centroid in the vdd well
 # ------------------------------------------------------------------------------
@@ -164,7 +157,7 @@ rect metal2 40.6 [expr {$deg_top - 0.2}] 43.15 [expr {$deg_top + 0.2}]
 set mirror_y 58.0
 set mirror_roles {dummy ta tb ibias tb ta dummy}
 set pmos_unit {w 5.0 l 2.0 nf 2 guard 0 viagate 0 botc 1}
-foreach role $mirror_roles index {0 1 2 3 4 5 6} {
+for {set index 0} {$index < 7} {incr index} {
     set x [expr {52.0 + 6.2 * $index}]
     place MP$index sg13_hv_pmos $pmos_unit $x $mirror_y
     set mirror_x($index) $x
@@ -216,8 +209,12 @@ foreach role $mirror_roles index {0 1 2 3 4 5 6} {
 hwire $ta_bus 42.8 [expr {$mirror_x(5) + 2.38}]
 hwire $tb_bus 40.6 83.0
 
-# RDEG ends
+# RDEG with its lower end on the tb bus, its upper end brought down to ta
+set deg_y [expr {$tb_bus + 28.78}]
+set deg_top [expr {$deg_y + 28.78}]
+resistor RDEG {w 1 l 57 bar 0 guard 0} 41.0 $deg_y 57
 via 41.0 $tb_bus 2 3
+rect metal2 40.6 [expr {$deg_top - 0.2}] 43.15 [expr {$deg_top + 0.2}]
 drop 43.0 $deg_top $ta_bus
 
 # ------------------------------------------------------------------------------
@@ -289,15 +286,15 @@ foreach role {dummy a b b a dummy} index {0 1 2 3 4 5} {
     drop $source [expr {$load_row - 3.4}] [expr {$role eq "a" ? $sc1_bus : $sc2_bus}]
 }
 hwire $cmc_bus 57.34 75.91
-
-# one landing for the close MDC1 and ME1 drains, to avoid a notch
-rect metal2 62.1 27.7 62.9 28.3
-rect metal3 62.1 27.7 62.9 28.3
 hwire $dm_bus 66.71 83.86
 hwire $sc1_bus 29.0 79.09
 hwire $sc2_bus 33.0 74.49
 drop 29.0 $load_bottom $sc1_bus
 drop 33.0 $load_bottom $sc2_bus
+
+# one landing for the close MDC1 and ME1 drains, to avoid a notch
+rect metal2 62.1 27.7 62.9 28.3
+rect metal3 62.1 27.7 62.9 28.3
 
 # substrate ties under the row
 rect hvpsd 55.6 [expr {$sub_tap - 0.3}] 85.6 [expr {$sub_tap + 0.3}]
