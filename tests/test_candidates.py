@@ -258,7 +258,7 @@ def test_fingers_found_by_their_nets(tmp_path):
         "@n.xdut.xota.x4.nsg13_hv_nmos[delvto]", "@n.xdut.xota.x5.nsg13_hv_nmos[delvto]",
         "@n.xdut.xota.x6.nsg13_hv_nmos[delvto]"]
     assert [m.device for m in variables["degeneration_rsh"].moves] == [
-        "@n.xdut.xota.x7.nr1[l]", "@n.xdut.xota.x8.nr1[l]"]
+        "@n.xdut.xota.x7.nr1[l]", "@n.xdut.xota.x8.nr1[l]", "@n.xdut.xota.x11.nr1[l]"]
 
     # The string is not drawn and keeps its instance names
     assert variables["p_input_rsh"].moves[0].device == "@n.xdut.xrnet.xr1.nr1[l]"
@@ -280,6 +280,11 @@ def test_half_of_shared_nets_fails(tmp_path):
 def test_missing_finger_fails(tmp_path):
     with pytest.raises(candidates.CandidateError, match="add up to 10 um2, the schematic to 20"):
         load_extracted(tmp_path, "candidates_good.toml", drop=["X2"])
+
+
+def test_resistor_half_missing_fails(tmp_path):
+    with pytest.raises(candidates.CandidateError, match="no extracted device of pga_ota on the nets of xr10"):
+        load_extracted(tmp_path, "candidates_good.toml", drop=["X11"])
 
 
 def test_unmapped_device_fails(tmp_path):

@@ -293,7 +293,7 @@ def schematic_cells(cells, layout):
 
 def connection(instance):
     """What an extracted finger shares with its schematic device: model and nets."""
-    if instance.model == RES_MODEL:
+    if instance.model not in MOS_MODELS:
         return (instance.model, frozenset(instance.nodes[:2]))
     drain, gate, source, bulk = instance.nodes[:4]
     return (instance.model, gate, frozenset((drain, source)), bulk)
@@ -309,7 +309,8 @@ def placed_devices(cells, layout, cell, names, where):
     """Instance names to move in the simulated netlist of a cell.
 
     Where the cell is drawn, its extraction has other names and one instance a
-    finger, so each schematic device is found by its model and nets. Every
+    finger, so each schematic device is found by its model and nets, and a
+    resistor by the units that lie between its two nets. Every
     schematic device on those nets must be listed here, and the fingers found
     must add up to the schematic's area, or the variable is unmapped.
     """
@@ -326,8 +327,19 @@ def placed_devices(cells, layout, cell, names, where):
     if sharing - listed:
         raise CandidateError(f"{where}: {', '.join(sorted(sharing - listed))} share nets with "
                              f"{', '.join(sorted(listed))} and can't be told apart after extraction")
-    fingers = [key for key, instance in extracted.items()
-               if instance.model in MOS_MODELS + (RES_MODEL,) and connection(instance) in keys]
+    fingers = []
+    for name in sorted(listed):
+        device = schematic[name]
+        if device.model == RES_MODEL:
+            # A resistor may be drawn as units in series, joined by nets of its own
+            try:
+                found = units_between(extracted, device.nodes[:2], name)
+            except CandidateError:
+                found = []
+        else:
+            found = [key for key, instance in extracted.items()
+                     if instance.model in MOS_MODELS and connection(instance) == connection(device)]
+        fingers += [key for key in found if key not in fingers]
     if not fingers:
         raise CandidateError(f"{where}: no extracted device of {cell} on the nets of "
                              f"{', '.join(sorted(listed))}")
