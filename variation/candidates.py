@@ -199,7 +199,7 @@ def side_model(name, devices):
 
 
 def pair_variables(entry, cells, top, mos, rppd, layout=None):
-    """Difference variables of a matched pair, and with common = true its common part.
+    """Variables of a matched pair: its difference, its common part, or both (parts).
 
     A difference moves the sides by +sigma/2 and -sigma/2 of their difference,
     a common part moves both by the sigma of their mean, so the two together
@@ -219,6 +219,9 @@ def pair_variables(entry, cells, top, mos, rppd, layout=None):
     vary = entry.get("vary", ["rsh"] if model == RES_MODEL else ["delvto", "factuo"])
     if model == RES_MODEL and vary != ["rsh"]:
         raise CandidateError(f"pair {name}: rppd pairs vary rsh only")
+    parts = entry.get("parts", ["difference"])
+    if not parts or set(parts) - {"difference", "common"}:
+        raise CandidateError(f"pair {name}: parts must be difference, common or both")
 
     variables = []
     for parameter in vary:
@@ -229,14 +232,15 @@ def pair_variables(entry, cells, top, mos, rppd, layout=None):
         relative = model == RES_MODEL
         key = "l" if relative else parameter
 
-        difference = Variable(f"{name}_{parameter}", parameter, math.hypot(*side_sigma))
-        for sign, side in zip((0.5, -0.5), targets):
-            for device in side:
-                difference.moves.append(Move(device_path(holder, device, model, key), key,
-                                             sign * difference.sigma, relative))
-        variables.append(difference)
+        if "difference" in parts:
+            difference = Variable(f"{name}_{parameter}", parameter, math.hypot(*side_sigma))
+            for sign, side in zip((0.5, -0.5), targets):
+                for device in side:
+                    difference.moves.append(Move(device_path(holder, device, model, key), key,
+                                                 sign * difference.sigma, relative))
+            variables.append(difference)
 
-        if entry.get("common", False):
+        if "common" in parts:
             common = Variable(f"{name}_{parameter}_common", parameter,
                               math.hypot(*side_sigma) / 2)
             for side in targets:

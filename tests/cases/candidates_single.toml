@@ -6,7 +6,7 @@ cell   = "pga_ota"
 a      = ["XM1"]
 b      = ["XM2"]
 vary   = ["delvto"]
-common = true
+parts  = ["difference", "common"]
 
 [[single]]
 name    = "tail"
