@@ -352,9 +352,9 @@ pmos_top MB1 5.0 2.0 2  16.3 $top_row
 
 # Second PMOS row, sources to a short vdd rail of its own
 pmos_top MB2  5.0  2.0 2 -16.3 $row_a2
-pmos_top MPC  2.0  3.0 2 -7.4  $row_a2
-pmos_top MDP1 2.5  0.5 2 -0.2  $row_a2
-pmos_top MDP2 5.0  1.0 4  6.2  $row_a2
+pmos_top MPC  4.0  3.0 1 -7.4  $row_a2
+pmos_top MDP1 5.0  0.5 1 -0.2  $row_a2
+pmos_top MDP2 10.0 1.0 2  6.2  $row_a2
 pmos_top MB3  5.0  2.0 2  16.3 $row_a2
 
 foreach name {MB0 MT MB1} {tie $name [lindex $vdd_rail 0]}
@@ -411,31 +411,31 @@ via 3 11.5 $bus(vabn)
 to_rail 18.0 [strap MB3 S -1.25] $mid_vdd2
 
 # vcp diode
-set y [strap MPC D 0.5]
-diode MPC $y 2
-to_rail -7.4 [strap MPC S -0.5] $mid_vdd2
+set y [strap MPC D 1.0]
+diode MPC $y 0
+to_rail -5.71 [strap MPC S -1.0] $mid_vdd2
 gate MPC top
-to_bus -5.2 $dev(MPC,top) $bus(vcp)
+to_bus -8.0 $dev(MPC,top) $bus(vcp)
 
-# xp and vabp replicas
-set y [strap MDP1 D 0.6]
-diode MDP1 $y 2
-to_rail -0.2 [strap MDP1 S -0.6] $mid_vdd2
-set y [strap MDP2 S -1.25 {0.5}]
-vwire metal2 0.68 $y [expr {$dev(MDP1,bottom) - 0.15}]
+# Replicas of one MOP finger (xp) and of MABP (vabp)
+set y [strap MDP1 D 1.25]
+diode MDP1 $y 0
+to_rail 0.24 [strap MDP1 S -1.25] $mid_vdd2
+set y [strap MDP2 S -2.5 {-0.64}]
+vwire metal2 -0.64 $y [expr {$dev(MDP1,bottom) - 0.15}]
 gate MDP1 bottom
-set y [strap MDP2 D 1.25]
-diode MDP2 $y 4
+set y [strap MDP2 D 2.5]
+diode MDP2 $y 2
 gate MDP2 top
 to_bus 6.2 $dev(MDP2,top) $bus(vabp)
 
 # NMOS bias row over the vss rail
 nmos_bottom MNC  1.5 5.0 1 -16.5 $bottom_row
 nmos_bottom MDN2 5.0 1.0 2 -9.6  $bottom_row
-nmos_bottom MDN1 1.2 0.8 2 -4.6  $bottom_row
-nmos_bottom MN2  2.0 2.0 2  1.2  $bottom_row
-nmos_bottom MN1  2.0 2.0 2  8.4  $bottom_row
-nmos_bottom MN0  2.0 2.0 2  15.6 $bottom_row
+nmos_bottom MDN1 2.4 0.8 1 -4.6  $bottom_row
+nmos_bottom MN2  4.0 2.0 1  1.2  $bottom_row
+nmos_bottom MN1  4.0 2.0 1  8.4  $bottom_row
+nmos_bottom MN0  4.0 2.0 1  15.6 $bottom_row
 
 foreach name {MNC MDN2 MDN1 MN2 MN1 MN0} {tie $name [lindex $vss_rail 1]}
 
@@ -453,32 +453,32 @@ diode MDN2 $y 0
 gate MDN2 bottom
 to_bus -10.3 $dev(MDN2,bottom) $bus(vabn)
 set y_xn [strap MDN2 S -1.25 {-8.4}]
-set y [strap MDN1 D 0.3]
+set y [strap MDN1 D 0.6]
 diode MDN1 $y 0
 gate MDN1 bottom
-to_rail -4.6 [strap MDN1 S -0.3] $mid_vss
+to_rail -4.01 [strap MDN1 S -0.6] $mid_vss
 via 2 -8.4 $y_xn
-hwire metal3 $y_xn -8.4 -5.2
-vwire metal3 -5.2 $y_xn $y
-via 2 -5.2 $y
+hwire metal3 $y_xn -8.4 -5.0
+vwire metal3 -5.0 $y_xn $y
+via 2 -5.0 $y
 
 # vbn gate line of MN2, MN1 and MN0, MN0 diode
-gate MN2 bottom {17.98}
-set y [strap MN0 D 0.5]
-diode MN0 $y 2
+gate MN2 bottom {16.79}
+set y [strap MN0 D 1.0]
+diode MN0 $y 0
 via 2 10.5 -33.21
 foreach name {MN2 MN1 MN0} {
-    to_rail $dev($name,x) [strap $name S -0.5] $mid_vss
+    to_rail $dev($name,x) [strap $name S -1.0] $mid_vss
 }
 
 # vcp and vabp outputs
-set y [strap MN2 D 0.5]
+set y [strap MN2 D 1.0]
 stack 2.4 $y 2 4
 hwire metal4 $y 2.4 -13.4
 via 3 -13.4 $y
 vwire metal3 -13.4 $y $bus(vcp)
 via 3 -13.4 $bus(vcp)
-set y [strap MN1 D 0.5 {12.6}]
+set y [strap MN1 D 1.0 {12.6}]
 via 2 12.5 $y
 vwire metal3 12.5 $y $bus(vabp)
 via 3 12.5 $bus(vabp)
