@@ -26,6 +26,7 @@ vsrcp srcp 0 pwl(0 {vc} 4u {vc} 4.01u {vc+a} 7u {vc+a} 7.01u {vc-a})
 vsrcn srcn 0 pwl(0 {vc} 4u {vc} 4.01u {vc-a} 7u {vc-a} 7.01u {vc+a})
 
 .csparam gain_ideal = {gain}
+.csparam vdd_half   = {vdd / 2}
 
 * ------------------------------------------------------------------------------
 * Analysis
@@ -35,6 +36,7 @@ vsrcn srcn 0 pwl(0 {vc} 4u {vc} 4.01u {vc-a} 7u {vc-a} 7.01u {vc+a})
 save v(outp) v(outn) v(inp) v(inn) v(srcp) v(srcn)
 tran 5n 10u 0 20n
 let vod = v(outp) - v(outn)
+let vocm = (v(outp) + v(outn)) / 2 - vdd_half
 let vid = v(inp) - v(inn)
 let vsd = v(srcp) - v(srcn)
 meas tran vo_zero find vod at=3.8u
@@ -44,6 +46,9 @@ meas tran vi_pos  find vid at=6.8u
 meas tran vi_neg  find vid at=9.8u
 meas tran vs_pos  find vsd at=6.8u
 meas tran vs_neg  find vsd at=9.8u
+meas tran cm_zero find vocm at=3.8u
+meas tran cm_pos  find vocm at=6.8u
+meas tran cm_neg  find vocm at=9.8u
 let g_pins   = (vo_pos - vo_neg) / (vi_pos - vi_neg)
 let g_source = (vo_pos - vo_neg) / (vs_pos - vs_neg)
 let gain_error_pct        = 100 * (g_pins / gain_ideal - 1)
@@ -52,6 +57,16 @@ let offset_mv             = 1000 * vo_zero / g_pins
 echo "gain_error_pct = $&gain_error_pct"
 echo "gain_error_source_pct = $&gain_error_source_pct"
 echo "offset_mv = $&offset_mv"
+
+* Output common mode from half supply, signed, at the level where it is largest
+let vocm_error_mv = 1000 * cm_zero
+if abs(cm_pos) > abs(vocm_error_mv / 1000)
+  let vocm_error_mv = 1000 * cm_pos
+end
+if abs(cm_neg) > abs(vocm_error_mv / 1000)
+  let vocm_error_mv = 1000 * cm_neg
+end
+echo "vocm_error_mv = $&vocm_error_mv"
 .endc
 
 .end
