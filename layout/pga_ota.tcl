@@ -352,7 +352,7 @@ pmos_top MB1 5.0 2.0 2  16.3 $top_row
 
 # Second PMOS row, sources to a short vdd rail of its own
 pmos_top MB2  5.0  2.0 2 -16.3 $row_a2
-pmos_top MPC  4.0  3.0 1 -7.4  $row_a2
+pmos_top MPC  5.0  1.0 2 -7.4  $row_a2
 pmos_top MDP1 5.0  0.5 1 -0.2  $row_a2
 pmos_top MDP2 10.0 1.0 2  6.2  $row_a2
 pmos_top MB3  5.0  2.0 2  16.3 $row_a2
@@ -402,7 +402,6 @@ set y [strap MB2 D 1.25 {-12.2}]
 via 2 -12.4 $y
 vwire metal3 -12.4 $y $bus(vcn)
 via 3 -12.4 $bus(vcn)
-to_rail -18.0 [strap MB2 S -1.25] $mid_vdd2
 
 set y [strap MB3 D 1.25 {11.3}]
 via 2 11.5 $y
@@ -410,12 +409,30 @@ vwire metal3 11.5 $y $bus(vabn)
 via 3 11.5 $bus(vabn)
 to_rail 18.0 [strap MB3 S -1.25] $mid_vdd2
 
-# vcp diode
-set y [strap MPC D 1.0]
+# vcp diode on xcp, and the triode device under it beside the quad
+set y [strap MPC D 1.25]
 diode MPC $y 0
-to_rail -5.71 [strap MPC S -1.0] $mid_vdd2
 gate MPC top
 to_bus -8.0 $dev(MPC,top) $bus(vcp)
+set y_xcp [strap MPC S -1.25]
+
+mos MPR p 8.5 4.0 1 -17.2 10.5
+set y_vdd [strap MPR S -2.0]
+set y [strap MPR D 2.0]
+gate MPR top {-13.4}
+via 2 -13.4 $dev(MPR,top)
+foreach y_via [list $y_vdd [strap MB2 S -1.25] $mid_vdd2] {via 2 -18.0 $y_via}
+vwire metal3 -18.0 $y_vdd $mid_vdd2
+rect metal1 -18.15 [expr {$dev(MPR,y) + $dev(MPR,ring) - 0.1}] -17.85 16.3
+stack -18.0 16.1 1 3
+set x [lindex $dev(MPR,columns) 0]
+via 2 $x $y
+vwire metal3 $x $y 17.2
+via 3 $x 17.2
+hwire metal4 17.2 $x -7.4
+via 3 -7.4 17.2
+vwire metal3 -7.4 17.2 $y_xcp
+via 2 -7.4 $y_xcp
 
 # Replicas of one MOP finger (xp) and of MABP (vabp)
 set y [strap MDP1 D 1.25]
@@ -430,22 +447,43 @@ gate MDP2 top
 to_bus 6.2 $dev(MDP2,top) $bus(vabp)
 
 # NMOS bias row over the vss rail
-nmos_bottom MNC  1.5 5.0 1 -16.5 $bottom_row
+nmos_bottom MNR  4.0 2.8 1 -22.5 $bottom_row
+nmos_bottom MNC  10.0 1.0 2 -16.8 $bottom_row
 nmos_bottom MDN2 5.0 1.0 2 -9.6  $bottom_row
-nmos_bottom MDN1 2.4 0.8 1 -4.6  $bottom_row
+nmos_bottom MDN1 1.2 0.8 1 -4.6  $bottom_row
 nmos_bottom MN2  4.0 2.0 1  1.2  $bottom_row
 nmos_bottom MN1  4.0 2.0 1  8.4  $bottom_row
 nmos_bottom MN0  4.0 2.0 1  15.6 $bottom_row
 
-foreach name {MNC MDN2 MDN1 MN2 MN1 MN0} {tie $name [lindex $vss_rail 1]}
+foreach name {MNR MNC MDN2 MDN1 MN2 MN1 MN0} {tie $name [lindex $vss_rail 1]}
 
-# vcn diode
-set y [strap MNC D 0.375]
-vwire metal2 [lindex $dev(MNC,columns) 0] $y [expr {$dev(MNC,top) - 0.15}]
-gate MNC top
-gate MNC bottom
-to_rail [lindex $dev(MNC,columns) 1] [strap MNC S -0.375] $mid_vss
-to_bus -16.5 $dev(MNC,bottom) $bus(vcn)
+# vcn diode on xcn, the triode device under it, and its degeneration
+set y [strap MNC D 2.5]
+diode MNC $y 0
+gate MNR bottom {-15.42}
+to_bus -16.8 $dev(MNC,bottom) $bus(vcn)
+strap MNC S -2.5 {-24.09}
+strap MNR D 0.5
+set y [strap MNR S -1.0]
+via 2 -21.5 $y
+vwire metal3 -21.5 $y -49.2
+via 3 -21.5 -49.2
+hwire metal4 -49.2 -21.5 -4.32
+via 3 -4.32 -49.2
+vwire metal3 -4.32 -49.2 -51.0
+foreach {name x y} {RCNA -43.0 -51.0 RCNB -43.0 -55.0 RCNC 43.0 -51.0} {
+    resistor $name 76.8 $x $y
+    via 2 [expr {$x > 0 ? 4.32 : -4.32}] $y
+    via 2 [expr {$x > 0 ? 81.68 : -81.68}] $y
+}
+vwire metal3 -81.68 -51.0 -55.0
+vwire metal3 -4.32 -55.0 -53.0
+via 3 -4.32 -53.0
+hwire metal4 -53.0 -4.32 4.32
+via 3 4.32 -53.0
+vwire metal3 4.32 -53.0 -51.0
+vwire metal3 81.68 -51.0 $mid_vss
+via 2 81.68 $mid_vss
 
 # vabn diode on xn, xn diode
 set y [strap MDN2 D 1.25]
@@ -453,10 +491,10 @@ diode MDN2 $y 0
 gate MDN2 bottom
 to_bus -10.3 $dev(MDN2,bottom) $bus(vabn)
 set y_xn [strap MDN2 S -1.25 {-8.4}]
-set y [strap MDN1 D 0.6]
+set y [strap MDN1 D 0.3]
 diode MDN1 $y 0
 gate MDN1 bottom
-to_rail -4.01 [strap MDN1 S -0.6] $mid_vss
+to_rail -4.01 [strap MDN1 S -0.3] $mid_vss
 via 2 -8.4 $y_xn
 hwire metal3 $y_xn -8.4 -5.0
 vwire metal3 -5.0 $y_xn $y
@@ -503,9 +541,9 @@ foreach {side sx} {N 1 P -1} {
 
     # NMOS: sink, cascode, class-AB control, output device
     nmos_bottom M11$side 14.0 2.8 2 [expr {30.0 * $sx}] $bottom_row
-    nmos_bottom M9$side  10.0 1.0 2 [expr {49.0 * $sx}] $bottom_row
+    nmos_bottom M9$side  10.0 1.0 4 [expr {49.0 * $sx}] $bottom_row
     nmos_bottom MABN$side 5.0 1.0 2 [expr {56.5 * $sx}] $bottom_row
-    nmos_bottom MON$side  2.4 0.8 12 [expr {68.0 * $sx}] $bottom_row
+    nmos_bottom MON$side  1.2 0.8 12 [expr {68.0 * $sx}] $bottom_row
     foreach name [list M11$side M9$side MABN$side MON$side] {
         tie $name [lindex $vss_rail 1]
     }
@@ -529,7 +567,7 @@ foreach {side sx} {N 1 P -1} {
     foreach x {29.62 38.38} {to_rail [expr {$x * $sx}] $y $mid_vdd}
     set y [strap MOP$side S -1.25]
     foreach x {64.36 69.64} {to_rail [expr {$x * $sx}] $y $mid_vdd}
-    set y [strap MON$side S -0.6]
+    set y [strap MON$side S -0.3]
     foreach x {62.1 73.9} {to_rail [expr {$x * $sx}] $y $mid_vss}
 
     # Fold node s: folding source drain to cascode source
@@ -569,20 +607,22 @@ foreach {side sx} {N 1 P -1} {
     set x_gn [expr {53.4 * $sx}]
     set y_top [strap MABP$side D 3.0 [list [expr {53.2 * $sx}]]]
     set y_m9 [strap M9$side D 2.5 [list [expr {53.6 * $sx}]]]
-    set y_abs [strap MABN$side S -1.25 [list [expr {53.2 * $sx}]]]
-    set y_gate [gate MON$side top [list [expr {53.25 * $sx}]]]
-    foreach y [list $y_top $y_m9 $y_abs $y_gate] {via 2 $x_gn $y}
+    set y_abs [strap MABN$side S -1.25 [list [expr {53.2 * $sx}] [expr {60.25 * $sx}]]]
+    gate MON$side top [list [expr {60.25 * $sx}]]
+    foreach y [list $y_top $y_m9 $y_abs] {via 2 $x_gn $y}
     vwire metal3 $x_gn $y_top $y_abs
     via 3 $x_gn -15.5
     hwire metal4 -15.5 $x_gn [expr {21.89 * $sx}]
 
     # Outputs on Metal5 into the bottom plates
     set x [expr {67.0 * $sx}]
-    stack $x [strap MOP$side D 1.25] 2 5
-    vwire metal5 $x [strap MOP$side D 1.25] 17.0 2.0
+    set y [strap MOP$side D 1.25]
+    stack $x $y 2 5
+    vwire metal5 $x $y 17.0 2.0
     set x [expr {68.0 * $sx}]
-    stack $x [strap MON$side D 0.6] 2 5
-    vwire metal5 $x [strap MON$side D 0.6] -7.0 2.0
+    set y [strap MON$side D 0.3]
+    stack $x $y 2 5
+    vwire metal5 $x $y -7.0 2.0
 
     # Sink degeneration, two units below the vss rail
     set y [strap M11$side S -3.5]
