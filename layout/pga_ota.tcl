@@ -75,8 +75,10 @@ proc label_port {name layer x y} {
 # ------------------------------------------------------------------------------
 
 # Every transistor gets its own guard ring. Source and drain columns stay on
-# Metal1 and are strapped on Metal2 by the script, and the gate contacts
-# are taken up to Metal2 bars along the top and bottom edges.
+# Metal1 and are strapped on Metal2 here, because the generator's Metal2 on
+# the columns sits too close to its gate bars (M2.b). The finger pitch is
+# l + 0.38 um, and the ring's outer Metal1 edge is w/2 + 0.67 um from the
+# centre, for both kinds.
 proc mos {name kind w l nf x y args} {
     global dev
     set gen [expr {$kind eq "p" ? "sg13_hv_pmos" : "sg13_hv_nmos"}]
@@ -92,17 +94,12 @@ proc mos {name kind w l nf x y args} {
         lappend columns [expr {$x - $nf * $pitch / 2.0 + $k * $pitch}]
     }
     set dev($name,columns) $columns
-    set dev($name,pitch) $pitch
     set dev($name,x) $x
     set dev($name,y) $y
     set dev($name,w) $w
     set dev($name,top) [expr {$y + $w / 2.0 + 0.22}]
     set dev($name,bottom) [expr {$y - $w / 2.0 - 0.22}]
-    if {$kind eq "p"} {
-        set dev($name,ring) [expr {$w / 2.0 + 0.67}]
-    } else {
-        set dev($name,ring) [expr {$w / 2.0 + 0.67}]
-    }
+    set dev($name,ring) [expr {$w / 2.0 + 0.67}]
 }
 
 # Placement by the top edge (PMOS rows) or the bottom edge (NMOS rows)
@@ -171,9 +168,9 @@ proc diode {name strap_y {k 0}} {
 }
 
 # Guard ring to a Metal1 rail at rail_y, above or below the device
-proc tie {name rail_y {x {}}} {
+proc tie {name rail_y} {
     global dev
-    if {$x eq ""} {set x $dev($name,x)}
+    set x $dev($name,x)
     set ring $dev($name,ring)
     if {$rail_y > $dev($name,y)} {
         rect metal1 [expr {$x - 0.15}] [expr {$dev($name,y) + $ring - 0.1}] \
@@ -184,7 +181,8 @@ proc tie {name rail_y {x {}}} {
     }
 }
 
-# rppd drawn horizontally, centred at (x, y); returns the two end pads
+# rppd drawn horizontally, centred at (x, y), with its end pads at
+# x -/+ (l/2 + 0.28)
 set extblock {}
 proc resistor {name l x y} {
     global extblock
@@ -195,7 +193,6 @@ proc resistor {name l x y} {
     set half [expr {$l / 2.0}]
     lappend extblock [snap [expr {$x - $half - 0.18}]] [snap [expr {$y - 1.18}]] \
         [snap [expr {$x + $half + 0.18}]] [snap [expr {$y + 1.18}]]
-    return [list [expr {$x - $half - 0.28}] [expr {$x + $half + 0.28}]]
 }
 
 proc capacitor {name x y} {
@@ -280,8 +277,8 @@ proc to_bus {x gate_y bus_y} {
 # crossed between the rows (M1A M2A over M2B M1B), and the end fingers are
 # dummies with every terminal on tail.
 set quad_y 7.735
-mos QUAD1 p 12.75 1.0 10 0  $quad_y guard 1 conn_gates 0
-mos QUAD2 p 12.75 1.0 10 0 -$quad_y guard 1 conn_gates 0
+mos QUAD1 p 12.75 1.0 10 0  $quad_y conn_gates 0
+mos QUAD2 p 12.75 1.0 10 0 -$quad_y conn_gates 0
 
 set tail_columns {0 1 3 5 7 9 10}
 set y_tail1 [strap QUAD1 $tail_columns 3.0 {-9.0 9.0}]
@@ -293,6 +290,7 @@ set y_fp2 [strap QUAD2 {6 8} 1.5 {-9.5}]
 
 # Gate groups on the bars facing the middle channel
 proc finger_x {index} {return [expr {-6.21 + 1.38 * $index}]}
+
 set gate1 [expr {$quad_y - 6.595}]
 set gate2 [expr {-$quad_y + 6.595}]
 hwire metal2 $gate1 [finger_x 1] [finger_x 4] 0.29
@@ -350,7 +348,9 @@ pmos_top MB0 5.0 2.0 2 -16.3 $top_row
 pmos_top MT  5.0 2.0 8  0.0  $top_row
 pmos_top MB1 5.0 2.0 2  16.3 $top_row
 
-# Second PMOS row, sources to a short vdd rail of its own
+# Second PMOS row, sources to a short vdd rail of its own. MDP2 is drawn
+# in two fingers like MABP, and MDN2 below like MABN, so each replica pair
+# stays alike. MDP1 and MDN1 copy one output finger.
 pmos_top MB2  5.0  2.0 2 -16.3 $row_a2
 pmos_top MPC  5.0  1.0 2 -7.4  $row_a2
 pmos_top MDP1 5.0  0.5 1 -0.2  $row_a2
@@ -423,8 +423,12 @@ gate MPR top {-13.4}
 via 2 -13.4 $dev(MPR,top)
 foreach y_via [list $y_vdd [strap MB2 S -1.25] $mid_vdd2] {via 2 -18.0 $y_via}
 vwire metal3 -18.0 $y_vdd $mid_vdd2
+
+# MPR ring to the vdd drop
 rect metal1 -18.15 [expr {$dev(MPR,y) + $dev(MPR,ring) - 0.1}] -17.85 16.3
 stack -18.0 16.1 1 3
+
+# xcp over the quad's corner on Metal4
 set x [lindex $dev(MPR,columns) 0]
 via 2 $x $y
 vwire metal3 $x $y 17.2
