@@ -34,7 +34,7 @@ def test_kit_mismatch_values():
 def test_pair_sigma_and_moves():
     variables, excluded = load("candidates_good.toml")
     assert sorted(variables) == ["degeneration_rsh", "input_delvto", "input_factuo",
-                                 "load_delvto", "n_found_rsh", "n_input_rsh", "p_input_rsh"]
+                                 "load_delvto", "n_input_rsh", "p_input_rsh"]
     assert excluded[0]["reason"]
 
     # PMOS 20 um^2 a side: 4.5 mV / sqrt(20) per device, times sqrt(2) for the pair
@@ -76,13 +76,18 @@ def test_resistor_pair():
 
 def test_segment_found_from_its_ends():
     variables, _ = load("candidates_good.toml")
-    found, listed = variables["n_found_rsh"], variables["n_input_rsh"]
+    found, listed = load("candidates_found.toml")[0]["n_found_rsh"], variables["n_input_rsh"]
     assert [m.device for m in found.moves] == [m.device for m in listed.moves]
     assert found.sigma == pytest.approx(listed.sigma, rel=1e-12)
     cells = candidates.read_subcircuits(CELLS)
     assert candidates.units_between(cells["pga_rnet"], ["inp", "vgp"], "p") == ["xr1", "xr2"]
     with pytest.raises(candidates.CandidateError, match="no rppd units"):
         candidates.units_between(cells["pga_rnet"], ["inp", "vgn"], "x")
+
+
+def test_repeated_moves_fail():
+    with pytest.raises(candidates.CandidateError, match="same moves"):
+        load("candidates_repeated.toml")
 
 
 def test_unknown_device_fails():
@@ -272,6 +277,20 @@ def test_dummy_is_never_moved(tmp_path):
         "@n.xdut.xota.x10.nsg13_hv_pmos[delvto]"]
 
 
+def test_chain_found_between_its_outer_nets(tmp_path):
+    variables = load_extracted(tmp_path, "candidates_single.toml")
+    assert [m.device for m in variables["chain_rsh"].moves] == [
+        "@n.xdut.xota.x12.nr1[l]", "@n.xdut.xota.x13.nr1[l]"]
+    schematic, _ = load("candidates_single.toml")
+    assert variables["chain_rsh"].sigma == pytest.approx(0.015 / 2, rel=1e-9)
+    assert schematic["chain_rsh"].sigma == variables["chain_rsh"].sigma
+
+
+def test_half_of_a_chain_fails(tmp_path):
+    with pytest.raises(candidates.CandidateError, match="no extracted device"):
+        load_extracted(tmp_path, "candidates_half_chain.toml")
+
+
 def test_half_of_shared_nets_fails(tmp_path):
     with pytest.raises(candidates.CandidateError, match="can't be told apart"):
         load_extracted(tmp_path, "candidates_half_load.toml")
@@ -357,3 +376,20 @@ def test_spread_figure_gets_the_free_places():
     assert kept == ["t1", "g1", "o1", "t2", "t3"]
     assert left["thd"] == pytest.approx(0.49 / (1 + 0.81 + 0.64 + 0.49))
     assert left["offset"] == pytest.approx(1 / 26)
+
+
+def test_unequal_sides_fail():
+    with pytest.raises(candidates.CandidateError, match="unequal area"):
+        load("candidates_unequal.toml")
+
+
+def test_devices_in_no_entry_are_listed():
+    missing = candidates.uncovered(os.path.join(CASES, "candidates_good.toml"), CELLS,
+                                   cells={"pga_ota": "xota"})
+    assert missing == ["xota.xr11", "xota.xr12"]
+    assert candidates.uncovered(os.path.join(CASES, "candidates_single.toml"), CELLS,
+                                cells={"pga_ota": "xota"}) == ["xota.xm3", "xota.xm4a",
+                                                               "xota.xm4b", "xota.xr9"]
+    with pytest.raises(candidates.CandidateError, match="not in the schematics"):
+        candidates.uncovered(os.path.join(CASES, "candidates_good.toml"), CELLS,
+                             cells={"pga_cmfb": "xcmfb"})

@@ -86,7 +86,7 @@ def test_worst_point_at_least_as_bad_as_nominal():
 def test_spread_bound():
     worstcase.check_spread(0.8)
     worstcase.check_spread(worstcase.SPREAD_BOUND)
-    with pytest.raises(worstcase.BenchError, match="under 50 %"):
+    with pytest.raises(worstcase.BenchError, match="under 60 %"):
         worstcase.check_spread(0.3)
     with pytest.raises(worstcase.BenchError):
         worstcase.check_spread(float("nan"))
@@ -98,3 +98,17 @@ def test_run_budget_holds_the_spread_samples():
     runs = (candidates.MAX_CANDIDATES + 1 + surface.minimum_points(worstcase.BOX + 6, 4)
             + 3 + worstcase.REFITS + len(worstcase.SPREAD_SEEDS))
     assert runs <= worstcase.RUN_LIMIT
+
+
+def test_left_out_entries_stay_under_their_bounds():
+    effects = {"a": {"thd_dbc": 0.3, "gain_error_pct": 0.0, "offset_mv": 0.0},
+               "b": {"thd_dbc": -0.04, "gain_error_pct": 0.001, "offset_mv": 0.05}}
+    worstcase.check_left_out(effects, {"a": True, "b": False})
+    with pytest.raises(worstcase.BenchError, match="a moves thd_dbc by"):
+        worstcase.check_left_out(effects, {"a": False, "b": True})
+    effects["b"]["offset_mv"] = -0.2
+    with pytest.raises(worstcase.BenchError, match="b moves offset_mv by -0.2"):
+        worstcase.check_left_out(effects, {"a": True, "b": False})
+    effects["b"]["offset_mv"] = float("nan")
+    with pytest.raises(worstcase.BenchError):
+        worstcase.check_left_out(effects, {"a": True, "b": False})

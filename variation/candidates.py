@@ -13,7 +13,8 @@ import numpy as np
 KIT_MODELS      = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
 MOS_MISMATCH    = "sg13g2_moshv_mismatch.lib"
 RES_MISMATCH    = "resistors_mod_mismatch.lib"
-MAX_CANDIDATES  = 44
+MAX_CANDIDATES  = 36
+SCREENED_CELLS  = {"pga_ota": "xota", "pga_cmfb": "xcmfb", "pga_bias": "xbias"}
 MOS_MODELS      = ("sg13_hv_nmos", "sg13_hv_pmos")
 RES_MODEL       = "rppd"
 DUT             = "xdut"
@@ -47,8 +48,16 @@ class Instance:
     params: dict
 
 
+class Cell(dict):
+    """{instance: Instance} of one subckt, with its port nets."""
+
+    def __init__(self, ports=()):
+        super().__init__()
+        self.ports = list(ports)
+
+
 def read_subcircuits(paths):
-    """Return {subckt: {instance: Instance}} from SPICE files, names lowercased."""
+    """Return {subckt: Cell} from SPICE files, names lowercased."""
     cells = {}
     for path in paths:
         try:
@@ -68,7 +77,7 @@ def read_subcircuits(paths):
         for line in lines:
             tokens = line.replace("=", " = ").split()
             if tokens[0] == ".subckt":
-                current = cells.setdefault(tokens[1], {})
+                current = cells.setdefault(tokens[1], Cell(t for t in tokens[2:] if t != "="))
             elif tokens[0] == ".ends":
                 current = None
             elif current is not None and tokens[0][0] in "xnrmcl":
@@ -164,6 +173,7 @@ class Variable:
     kind: str
     sigma: float
     moves: list = field(default_factory=list)
+    searched: bool = True
 
 
 def mos_area(instance):
@@ -229,6 +239,12 @@ def pair_variables(entry, cells, top, mos, rppd, layout=None):
             side_sigma = [rppd / math.sqrt(sum(res_area(d) for d in side)) for side in devices]
         else:
             side_sigma = [mos_sigma(mos, model, parameter, side) for side in devices]
+
+        # A difference and a common part carry each side's sigma only when the
+        # sides are equal, because unequal sides make the two correlated
+        if "common" in parts and not math.isclose(*side_sigma, rel_tol=0.01):
+            raise CandidateError(f"pair {name}: sides of unequal area, sigma {side_sigma[0]:.4g} "
+                                 f"against {side_sigma[1]:.4g}")
         relative = model == RES_MODEL
         key = "l" if relative else parameter
 
@@ -303,6 +319,20 @@ def connection(instance):
     return (instance.model, gate, frozenset((drain, source)), bulk)
 
 
+def outer_nets(cell, names, where):
+    """The two nets by which a group of resistors meets the rest of its cell."""
+    inside = {node for name in names for node in cell[name].nodes[:2]}
+    outside = set(getattr(cell, "ports", []))
+    for key, instance in cell.items():
+        if key not in names:
+            outside.update(instance.nodes)
+    ends = sorted(inside & outside)
+    if len(ends) != 2:
+        raise CandidateError(f"{where}: resistors {', '.join(names)} meet their cell at "
+                             f"{len(ends)} nets, not two")
+    return ends
+
+
 def device_size(instance):
     if instance.model == RES_MODEL:
         return res_area(instance)
@@ -332,18 +362,24 @@ def placed_devices(cells, layout, cell, names, where):
         raise CandidateError(f"{where}: {', '.join(sorted(sharing - listed))} share nets with "
                              f"{', '.join(sorted(listed))} and can't be told apart after extraction")
     fingers = []
+    resistors = sorted(name for name in listed if schematic[name].model == RES_MODEL)
+    if resistors:
+        # Resistors may be drawn as units in series, whose inner nets extraction
+        # renames, so the listed resistors are found between their outer nets
+        ends = outer_nets(schematic, resistors, where)
+        if sorted(units_between(schematic, ends, where)) != resistors:
+            raise CandidateError(f"{where}: other resistors lie between {ends[0]} and {ends[1]} "
+                                 f"and can't be told apart after extraction")
+        try:
+            fingers += units_between(extracted, ends, where)
+        except CandidateError:
+            pass
     for name in sorted(listed):
         device = schematic[name]
-        if device.model == RES_MODEL:
-            # A resistor may be drawn as units in series, joined by nets of its own
-            try:
-                found = units_between(extracted, device.nodes[:2], name)
-            except CandidateError:
-                found = []
-        else:
-            found = [key for key, instance in extracted.items()
-                     if instance.model in MOS_MODELS and connection(instance) == connection(device)]
-        fingers += [key for key in found if key not in fingers]
+        if device.model != RES_MODEL:
+            fingers += [key for key, instance in extracted.items()
+                        if instance.model in MOS_MODELS and connection(instance) == connection(device)
+                        and key not in fingers]
     if not fingers:
         raise CandidateError(f"{where}: no extracted device of {cell} on the nets of "
                              f"{', '.join(sorted(listed))}")
@@ -504,9 +540,15 @@ def load(path, netlists, top="pga_top", models=KIT_MODELS, schematics=(), everyt
 
     variables = []
     for entry in chosen("pair"):
-        variables += pair_variables(entry, cells, top, mos, rppd, layout)
+        made = pair_variables(entry, cells, top, mos, rppd, layout)
+        for variable in made:
+            variable.searched = entry.get("search", True)
+        variables += made
     for entry in chosen("single"):
-        variables += single_variables(entry, cells, top, mos, rppd, layout)
+        made = single_variables(entry, cells, top, mos, rppd, layout)
+        for variable in made:
+            variable.searched = entry.get("search", True)
+        variables += made
     for entry in chosen("segment"):
         variables.append(segment_variable(entry, cells, top, rppd, layout))
     excluded = table.get("excluded", [])
@@ -521,4 +563,33 @@ def load(path, netlists, top="pga_top", models=KIT_MODELS, schematics=(), everyt
     names = [v.name for v in variables]
     if len(set(names)) != len(names):
         raise CandidateError("candidate names repeat")
+    moves = [tuple((m.device, m.step) for m in v.moves) for v in variables]
+    if len(set(moves)) != len(moves):
+        raise CandidateError("two candidates make the same moves")
     return variables, excluded
+
+
+def uncovered(path, schematics, cells=SCREENED_CELLS):
+    """Devices of the screened cells' schematics that no entry and no exclusion names."""
+    with open(path, "rb") as handle:
+        table = tomllib.load(handle)
+    named = set()
+    for kind in ("pair", "single"):
+        for entry in table.get(kind, []):
+            holder = cells.get(entry.get("cell"))
+            for device in entry.get("a", []) + entry.get("b", []) + entry.get("devices", []):
+                named.add(f"{holder}.{device.lower()}")
+    for entry in table.get("excluded", []):
+        named.update(device.lower() for device in entry.get("devices", []))
+
+    missing = []
+    schematic = read_subcircuits(schematics)
+    for cell, holder in cells.items():
+        if cell not in schematic:
+            raise CandidateError(f"subckt {cell} is not in the schematics")
+        if holder in named:
+            continue
+        for key, instance in schematic[cell].items():
+            if instance.model in MOS_MODELS + (RES_MODEL, "cap_cmim") and f"{holder}.{key}" not in named:
+                missing.append(f"{holder}.{key}")
+    return missing

@@ -27,8 +27,9 @@ REFITS         = 2
 RUN_LIMIT      = 120
 SCREEN_LIMIT   = 100
 LEAVES         = ("pga_ota", "pga_cmfb", "pga_bias", "pga_rnet", "pga_lvlshift")
-SPREAD_SEEDS   = tuple(range(101, 109))
-SPREAD_BOUND   = 0.5
+SPREAD_SEEDS   = tuple(range(101, 117))
+SPREAD_BOUND   = 0.6
+LEFT_OUT_BOUND = {"thd_dbc": 0.05, "gain_error_pct": 0.002, "offset_mv": 0.1}
 THD_LIMIT_DBC  = -70.0
 THD_FIT_DB     = 1.0
 MIN_MARGIN_DB  = 1.0
@@ -129,14 +130,20 @@ def run(settings, candidates_path, root, screen_only=False):
     kept, left = screen.select(effects, scales)
     print(f"nominal: THD {nominal['thd_dbc']:.2f} dBc, gain error "
           f"{nominal['gain_error_pct']:.4f} %, offset {nominal['offset_mv']:.4f} mV")
-    table([[name, f"{effects[name]['thd_dbc']:+.3f}", f"{effects[name]['gain_error_pct']:+.5f}",
-            f"{effects[name]['offset_mv']:+.4f}", "kept" if name in kept else ""]
+    searched = {v.name: v.searched for v in variables}
+    table([[name, f"{effects[name]['thd_dbc']:+.4f}", f"{effects[name]['gain_error_pct']:+.5f}",
+            f"{effects[name]['offset_mv']:+.4f}",
+            "kept" if name in kept else ("" if searched[name] else "left out")]
            for name in effects],
           ["change per sigma", "THD dB", "gain error %", "offset mV", ""])
     for figure in WORST:
         print(f"variance of {figure} left out by the kept variables: {100 * left[figure]:.1f} %")
     print()
     if screen_only:
+        check_left_out(effects, searched)
+        missing = candidates.uncovered(candidates_path, schematics)
+        if missing:
+            raise BenchError(f"no entry and no exclusion names {', '.join(missing)}")
         print(f"screened = {len(variables)}")
         print(f"runs = {pool.count}")
         return
@@ -266,6 +273,15 @@ def run(settings, candidates_path, root, screen_only=False):
                          f"after {REFITS} refits")
     check_worst_point(nominal["thd_dbc"], checked["thd_dbc"][1]["thd_dbc"])
     check_spread(spread["thd_dbc"])
+
+
+def check_left_out(effects, searched, bounds=LEFT_OUT_BOUND):
+    """An entry left out of the search must move no figure past its bound."""
+    over = [f"{name} moves {figure} by {effects[name][figure]:+.4g} a sigma"
+            for name in effects if not searched[name]
+            for figure, bound in bounds.items() if not abs(effects[name][figure]) <= bound]
+    if over:
+        raise BenchError(f"left out of the search but over the bound: {'; '.join(over)}")
 
 
 def check_worst_point(nominal_dbc, worst_dbc):

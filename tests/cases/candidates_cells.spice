@@ -12,6 +12,8 @@ XM4a n2 n1 vss vss sg13_hv_nmos w=2u l=1u ng=1 m=1
 XM4b n2 n1 vss vss sg13_hv_nmos w=2u
 + l=1u ng=1 m=1
 XMT tail tail vdd vdd sg13_hv_pmos w=4u l=1u ng=1 m=1
+XR11 tail rm vss rppd w=1u l=2u m=1 b=0
+XR12 rm vss vss rppd w=1u l=2u m=1 b=0
 XR9 n1 vss vss rppd w=1u l=1u m=1 b=0
 XR10 n2 vss vss rppd w=1u l=4u m=1 b=0
 .ends pga_ota

@@ -1,5 +1,5 @@
 * Extracted OTA for the candidate tests, hand-written: one instance a finger,
-* and R10 drawn as two units in series
+* R10 drawn as two units in series, and the inner net of R11 and R12 renamed
 .subckt pga_ota vgp vgn outp outn vdd vss
 X0 n1 vgp tail vdd sg13_hv_pmos w=5u l=2u
 X1 tail vgn n2 vdd sg13_hv_pmos w=5u l=2u
@@ -13,4 +13,6 @@ X8 r10m n2 vss rppd w=1u l=2u
 X11 vss r10m vss rppd w=1u l=2u
 X9 vdd vdd vdd vdd sg13_hv_pmos w=5u l=2u
 X10 tail tail vdd vdd sg13_hv_pmos w=4u l=1u
+X12 tail net_1 vss rppd w=1u l=2u
+X13 net_1 vss vss rppd w=1u l=2u
 .ends pga_ota

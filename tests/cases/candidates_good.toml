@@ -30,11 +30,6 @@ cell  = "pga_rnet"
 units = ["XR3", "XR4", "XR5"]
 ends  = ["inn", "vgn"]
 
-[[segment]]
-name = "n_found"
-cell = "pga_rnet"
-ends = ["inn", "vgn"]
-
 [[excluded]]
 devices = ["xota.XMT"]
 reason  = "tail source, common to both sides"

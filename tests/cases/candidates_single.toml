@@ -18,3 +18,8 @@ vary    = ["delvto", "factuo"]
 name    = "degeneration"
 cell    = "pga_ota"
 devices = ["XR10"]
+
+[[single]]
+name    = "chain"
+cell    = "pga_ota"
+devices = ["XR11", "XR12"]
