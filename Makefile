@@ -131,7 +131,7 @@ crossings: netlists layout
 screen: netlists layout
 	@mkdir -p $(RECORDS)
 	@{ echo "# Written by make screen: signoff sim sweeps/screen.toml screen at tt, slow and fast"; \
-	   signoff sim sweeps/screen.toml screen --corner tt,slow,fast --out build/screen 2>&1; \
+	   signoff sim sweeps/screen.toml screen --corner tt,slow,fast -j 1 --out build/screen 2>&1; \
 	   status=$$?; \
 	   for corner in tt slow fast; do \
 	     echo; echo "# $$corner"; cat build/screen/spec/screen/$$corner/command.log; \

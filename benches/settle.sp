@@ -18,9 +18,10 @@ vgain2   gain2    0 0
 * Input steps
 * ------------------------------------------------------------------------------
 
-* -1 V to +1 V at the output and back, 10 ns edges, each held 5 us
+* -1 V to +1 V at the output and back, 10 ns edges, each held 5 us. The
+* 50 Ohm source drop into the 4 kOhm input part of the string is made up.
 .param vc = {vdd / 2}
-.param a  = 0.0625
+.param a  = {0.0625 * (1 + 50 * 9 / 36k)}
 vsrcp srcp 0 pwl(0 {vc-a} 5u {vc-a} 5.01u {vc+a} 10u {vc+a} 10.01u {vc-a})
 vsrcn srcn 0 pwl(0 {vc+a} 5u {vc+a} 5.01u {vc-a} 10u {vc-a} 10.01u {vc+a})
 

@@ -172,13 +172,13 @@ def ota_devices():
 
         # output stage
         mos("n", "MONP", "outp", "gnp", "vss", "vss", "14.4u", "0.8u",
-            "Output NMOS, about 130 uA idle, 12 fingers matching MDN1, narrow for a gate high above the fold nodes", ng=12),
+            "Output NMOS, about 126 uA idle at tt, 12 fingers matching MDN1, narrow for a gate high above the fold nodes", ng=12),
         mos("p", "MOPP", "outp", "gpp", "vdd", "vdd", "60u", "0.5u",
-            "Output PMOS, about 140 uA idle, 12 fingers matching MDP1", ng=12),
+            "Output PMOS, about 126 uA idle at tt, the current of MON, 12 fingers matching MDP1", ng=12),
         mos("n", "MONN", "outn", "gnn", "vss", "vss", "14.4u", "0.8u",
-            "Output NMOS, about 130 uA idle, 12 fingers matching MDN1, narrow for a gate high above the fold nodes", ng=12),
+            "Output NMOS, about 126 uA idle at tt, 12 fingers matching MDN1, narrow for a gate high above the fold nodes", ng=12),
         mos("p", "MOPN", "outn", "gpn", "vdd", "vdd", "60u", "0.5u",
-            "Output PMOS, about 140 uA idle, 12 fingers matching MDP1", ng=12),
+            "Output PMOS, about 126 uA idle at tt, the current of MON, 12 fingers matching MDP1", ng=12),
 
         # Miller compensation
         rppd("RZNP", "gnp", "mnp", "2u", "55u",
