@@ -28,7 +28,7 @@ The plan was read by reviewers who had no part in it, each of whom worked concre
      - high
      - Class-AB output stage whose peak drive does not depend on its quiescent current.
      - thd bench at slow; the crossing of ff, res wcs and -40 C outside CI, with the least drain current of each output device logged.
-     - thd at slow run in sign-off; crossing run by ``make crossings`` (-84.0 dBc worst, but two benches give no figure at ff, res wcs, -40 C); current log not built (pending)
+     - thd at slow run in sign-off; crossing run by ``make crossings``, with the least current of each output device printed by the output_current bench (see D2 and D3)
    * - R3
      - With vdd_core absent every level shifter input is low, so either no tap or every tap closes.
      - high
@@ -46,7 +46,7 @@ The plan was read by reviewers who had no part in it, each of whom worked concre
      - high
      - At most 50 candidates, one THD run at most 10 s, at most 120 runs a corner, no planted fault on its row.
      - worstcase bench at every corner, with ``runs``, ``cpu_s`` and ``run_cpu_max_s`` printed.
-     - run in sign-off: 100 runs and 740 to 815 CPU seconds a corner (``signoff sim signoff/pga.toml worstcase`` at each corner). The THD transient takes 5 to 9 s, the whole run of three analyses up to 11.9 s.
+     - run in sign-off, at most 119 runs a corner (36 candidates at most, 62 sample points, three worst points, two refits, 16 seeded samples), held by a test of variation/. The worstcase bench prints ``runs``, ``cpu_s`` and ``run_cpu_max_s``.
    * - R6
      - Offset at gain 1 is twice the OTA offset, and a 30-sample 3-sigma estimate scatters by 13 %.
      - medium
@@ -58,7 +58,7 @@ The plan was read by reviewers who had no part in it, each of whom worked concre
      - medium
      - Virtual-ground capacitance at most 0.35 pF with wiring, and a 60 degree worst-case target.
      - loop bench at every corner, and with 0.1 pF added at each virtual ground (``pm_vg_extra_deg``).
-     - run in sign-off on the schematic; extracted OTA not drawn (pending)
+     - run in sign-off on the extracted OTA and CMFB
    * - R8
      - Every supply ramp starts the beta multiplier by displacement current, so a start-up bench passes with the start-up device removed.
      - medium
@@ -104,13 +104,13 @@ The plan was read by reviewers who had no part in it, each of whom worked concre
    * - S2
      - Once the OTA is extracted, an alter on a schematic device name reaches no finger or one finger only, so the worst point has a matched OTA.
      - high
-     - Every alter is read back, and the run fails on a variable that is unmapped or unchanged. Mapping each matched device to all its extracted fingers by connectivity waits for the layout.
-     - worstcase bench.
-     - read-back built; finger mapping not built (pending)
+     - Every alter is read back, and the run fails on a variable that is unmapped or unchanged. Each schematic device is mapped to all its extracted fingers by its model and nets (a resistor by the units between its outer nets), and the fingers must add up to the schematic's area.
+     - worstcase bench on the extracted core, and the tests of variation/ (fingers, swapped source and drain, series units, dummies, a missing finger).
+     - fixed, run in sign-off
    * - S3
      - One shared list of six variables, ranked in unlike units, can leave out all the mismatch that sets THD or gain error.
      - high
-     - One difference variable per matched pair, effects scaled by each figure's limit, places reserved for each figure, share of variance left out printed.
+     - One difference variable per matched pair, places reserved for each figure by its effect against its limit, share of variance left out printed. The free places now go to the figure with the most variance left out (see D6).
      - worstcase bench.
      - fixed, run in sign-off
    * - S4
@@ -160,4 +160,111 @@ The changes that the design made to the plan were read by a reviewer who had no 
      - ``make crossings``, corner fast_hot_low.
      - fixed in the documents
 
-The reviewer also noted two unbenched cases that held up by arithmetic: the level shifter at VDD 3.6 V with vdd_core 1.08 V at ss and -40 C (input pull-down about 2.4 times the latch PMOS it must beat), and the output common mode under mismatch (about 26 mV at 3 sigma estimated, against the 50 mV row). Neither is simulated yet.
+The reviewer also noted two unbenched cases that held up by arithmetic: the level shifter at VDD 3.6 V with vdd_core 1.08 V at ss and -40 C (input pull-down about 2.4 times the latch PMOS it must beat), and the output common mode under mismatch (about 26 mV at 3 sigma estimated, against the 50 mV row). The level-shifter case is not simulated. The output common mode under mismatch is now the row ``output_cm_mismatch`` (case D4).
+
+3 Review of the first circuit
+=============================
+
+The whole amplifier on transistors was read as netlists and simulated at its operating points, at the three corners and at ff at 3.0 V, with the outputs at rest and at their peaks. Case D6 came from comparing the worst-case search's own printout with the kit's statistical mismatch. The cases and what was done are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 23 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - D1
+     - The NMOS cascodes M9 left saturation at ff, 3.6 V and 85 C (Vds - Vdsat -44.6 mV at rest, -83.6 mV at +/-1 V), and the DC gain fell to 79 dB, because vcn came from a long diode that did not follow the fold-node window.
+     - high
+     - Replica stacks for both cascode biases (MNC over the triode MNR and three rppd units, MPC over the triode MPR), M9 twice as wide, the output NMOS and its replica MDN1 half as wide (failure F23).
+     - Rows ``ota_saturation_rest`` and ``ota_saturation_peak`` (at least 50 mV, saturation bench on the schematic OTA, VDD 3.0 and 3.6 V at every corner), and ``loop_gain_g16_lf`` (at least 50.4 dB, the 75 dB DC-gain budget through the gain-16 feedback factor, loop bench on the extracted core). The saturation rows are D1's guard, because the OTA before the fix still gives 53.9 dB of loop gain.
+     - fixed, run in sign-off
+   * - D2
+     - At ff, res wcs, 3.6 V and -40 C the function bench's gain change and the power-order bench (VDD first, 1 us ramp) stopped with 'timestep too small' at node inp.
+     - medium
+     - See failure F21 and the open item ``crossing_fast_wcs_cold`` in signoff/pending.
+     - ``make crossings``, record doc/records/crossings.txt.
+     - see F21
+   * - D3
+     - The least drain current of each output device over a THD period was not logged.
+     - low
+     - The output_current bench prints it for MONP, MOPP, MONN and MOPN over one period at gain 8, on the schematic OTA.
+     - ``make crossings``, stretch rows ``output_current_*``, record doc/records/crossings.txt.
+     - run
+   * - D4
+     - The output common mode under mismatch was only estimated (26 mV at 3 sigma).
+     - low
+     - The dc bench prints the output common-mode error, and the row ``output_cm_mismatch`` holds it within 50 mV at 3 sigma of the 30 samples of the offset row.
+     - dc bench with 30 samples at every corner.
+     - run in sign-off
+   * - D5
+     - The noise stretch row misses at fast (33 nV/rtHz against 25), 65 % flicker at 10 kHz.
+     - stretch
+     - One attempt was made by sizing only: twice the gate area of M11 and of the CMFB diodes MDC1 and MDC2 at the same W/L gave 31.6 nV/rtHz and a common-mode margin of 54.5 deg at fast (from 67.0 deg), so it was not kept. The sinks carry about 21 % of the noise power and the input pair 54 %, so sizing the sinks alone can't reach 25 nV/rtHz, and the input pair needs new compensation. The row stays missed and gates nothing.
+     - noise bench at every corner.
+     - missed, listed
+   * - D6
+     - The worst-case search missed the mismatch that sets THD. Its candidates were pair differences, which move offset and HD2, while HD3 moves with the bias core, the class-AB replicas and the common part of the output stages. At slow its THD worst point re-simulated better than nominal, and the worst-case deck drove 1.977 Vpp.
+     - high
+     - Single devices and the common parts of pairs are candidates, a screen record of every device bounds the ones that the search leaves out, each figure's unexplained variance gets the free places among the six kept variables, the THD surface's predicted sigma at the corner must reach 0.6 of the sigma of 16 seeded samples of the kit's statistical sections, a worst point better than nominal fails the run, and the drive makes up the 50 Ohm drop (failure F24).
+     - worstcase bench at every corner (``spread_ratio_thd``, ``thd_nominal_dbc``, ``thd_worst_point_dbc``, ``fund_vpp``), ``make screen`` with its record doc/records/screen.txt, and the tests of variation/.
+     - fixed, run in sign-off
+
+4 Review of the repairs
+=======================
+
+The repairs of D1 and D6 were read by a reviewer who had no part in them, at commit af5e68b. The reviewer simulated operating points at sixteen process, supply and temperature cases, the saturation margins under 40 and 30 seeded mismatch samples, the replica stacks released from both rails, and the kit's statistical THD, gain and offset at slow (32 seeds), and ran the worstcase bench once at tt. The cascode-bias repair held in every case: the least margin was 59.9 mV (M9 at fast and the peaks), 33.9 mV at 3 sigma of the mismatch samples at fast, and both stacks returned from either rail in under 40 ns. The findings on the search are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 7 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - E1
+     - With 8 seeded samples and a bound of 0.5 on the sigma ratio, a THD surface that explains 25 % of the variance passed 57 % of the time, and the fixed seeds 101 to 108 gave 0.667 dB at slow where 32 seeds give 0.905 dB.
+     - medium
+     - 16 seeds and a bound of 0.6. A surface that explains 10 % of the variance then passes with a chance of 0.3 %, 25 % with 21 %, and one that explains 62 % (the slow screen) fails with 4 %. The search keeps at most 36 candidates, so that the run stays within 120 runs.
+     - worstcase bench; tests of the spread bound and of the run budget.
+   * - E2
+     - The figures in the reasons of the entries left out of the search did not match a screen of the current design, and no screen record was committed.
+     - low
+     - ``make screen`` records every entry at tt, slow and fast and fails when an entry left out moves THD by more than 0.05 dB, gain error by more than 0.002 % or offset by more than 0.1 mV a sigma. The reasons are restated from that record.
+     - ``make screen``, record doc/records/screen.txt; test of the bound.
+   * - E3
+     - MNR, MPR, the RCN string, the common parts of M9 and M11 and several current factors were in no entry and no exclusion.
+     - low
+     - Entries for every device of the OTA, CMFB and bias, and the screen run fails when a device is in none.
+     - ``make screen``; test of the coverage list.
+   * - E4
+     - Two screen-only entries repeated the moves of searched variables, so the record would count them twice.
+     - low
+     - Two candidates with the same moves are refused.
+     - test of repeated moves.
+   * - E5
+     - A pair with sides of unequal area gets a difference and a common part that are correlated, and each side's sigma is wrong by 13 to 22 % in the worked case.
+     - low
+     - A common part of a pair with unequal sides is refused. No pair of the design has unequal sides.
+     - test of unequal sides.
+   * - E6
+     - The candidates leave out the kit's rppd width and length mismatch and the MOS dW and dL terms, about 12 % of the gain-error variance and 7 % of the offset variance at slow.
+     - low
+     - Not fixed. The seeded samples of the spread check carry every term of the kit, so the spread ratios printed by the bench include them.
+     - worstcase bench, ``spread_ratio_gain_error`` and ``spread_ratio_offset`` (printed, not gated).
+   * - E7
+     - ``loop_gain_g16_lf`` passes the OTA from before the D1 fix (53.9 dB at fast and 85 C).
+     - low
+     - The saturation rows are named as D1's guard.
+     - ``ota_saturation_rest`` and ``ota_saturation_peak``.
+   * - E8
+     - Documents out of date (the README's description of the search, the run count, the output stage's idle current). The settling bench stepped 1.977 V for the same 50 Ohm drop as D6.
+     - low
+     - Text corrected, and the settling bench makes up the drop (2.002 V step at slow).
+     - settle bench prints ``step_v``.
