@@ -100,3 +100,47 @@ Each failure met while the PGA was designed is listed below with its cause and t
      - The THD record of the worst-case runs was just short of one period, so the spectrum was refused.
      - ngspice's first written point lies one step after the start of the record.
      - Both the worst-case runs and the thd bench start their record 1 us early, and the spectrum uses the last whole periods.
+   * - F23
+     - The NMOS cascodes M9 of the folded cascode were out of saturation at ff, 3.6 V and 85 C, by 44.6 mV at rest and 83.6 mV at +/-1 V differential output (saturation bench on the netlist before the fix), and the DC gain fell to 79 dB.
+     - The fold-node window at fast was 68 mV wide (output-NMOS gate 0.838 V, M9 Vdsat 0.205 V, sink drop 0.249 V, M11 Vdsat 0.315 V), and the long diode MNC put vcn 1.56 V high.
+     - Replica stacks for both cascode biases, M9 twice as wide and the output NMOS half as wide. The least margin is now 59.9 mV. The replica took four sizings: MNR at 7 um left M11 118 mV out of saturation at fast, at 2 um it tracked M11 poorly, and at 4 um with 20 kOhm it tracked within 1 mV but left no margin, so a third 10 kOhm unit was added.
+   * - F24
+     - The worst-case search's THD worst point at slow re-simulated better than nominal (-84.10 against -83.98 dBc), and eight seeded samples spread THD by 1.1 dB where its screen found at most 0.006 dB a sigma.
+     - The candidates were differences of matched pairs. HD3 moves with what both halves share, the bias core (0.59 dB a sigma for M1 of the core at slow) and the class-AB replicas (0.36 dB for MDN1).
+     - Single devices and common parts are candidates, the free places among the six kept variables go to the figure with the most variance left out, and a check compares the surface's THD sigma with 16 seeded samples. The THD worst point at slow is now 2.2 dB worse than nominal.
+   * - F25
+     - A screen run with 91 resistor moves failed with 'not in the circuit' for a device that was there.
+     - ngspice's notes on stderr cut into a printed value in the shared log ('back_62 = 5.9019Note: Starting dynamic gmin stepping').
+     - The runner keeps stdout and stderr in separate files and reads them one after the other.
+   * - F26
+     - The first LVS of pga_cmfb found no rppd in the layout against 7 in the schematic.
+     - The MASKHINTS_EXTBLOCK property of the top cell, holding 15 boxes, came out of Magic as one box in the GDS. Small test cells kept every box, and the exact cause is not known.
+     - The hint is set on each rppd device cell, as its poly box grown by 0.18 um. The planted fault ``cmfb_no_extblock`` guards it.
+   * - F27
+     - The first DRC of pga_cmfb found M2.b and M3.b notches on the cmc bus.
+     - The drain vias of MDC1 and ME1 landed 0.15 um apart.
+     - One joined landing pad.
+   * - F28
+     - Six kit devices placed with the generator's default vias gave 34 M2.b errors.
+     - The generator's source and drain via strips come 0.105 um from its gate-via bars.
+     - The OTA's devices are drawn without source and drain vias, and the script straps the columns on Metal2.
+   * - F29
+     - The first full drawing of pga_ota gave 3 NW.b and 11 M2.b errors, then one M3.d error.
+     - Gaps of 0.2 to 0.58 um between the wells of the second PMOS row, notches at the diode links, via pads 0.175 um from gate bars, strap ends 0.17 um apart, and a gate via not joined to its vertical.
+     - One well under the row, full gate bars at the diodes, 0.3 um via pads, a shorter strap and a longer vertical.
+   * - F30
+     - With the OTA extracted, vabn sat at 1.757 V against 1.805 V on the schematic (tt, -40 C), and the output-stage gates were 20 mV off.
+     - The replicas MDN1 and MDP1 of one output finger were drawn as two narrower fingers, so their edges differed from the output fingers that they copy.
+     - Single fingers like the output fingers. Every OTA node now agrees with the schematic within 0.1 mV, except vabn at 3.7 mV.
+   * - F31
+     - LVS of pga_ota shorted vcp and vabp to vdd after the cascode-bias redraw.
+     - The MPC gate drop on Metal3 overlapped the vdd drop of MT.
+     - The drop was moved.
+   * - F32
+     - LVS of pga_ota gave MPC a width of 20 um against 10 um.
+     - Magic's w is per finger, while the schematic's is per device.
+     - Drawn as two fingers of 5 um.
+   * - F33
+     - The one recorded attempt at the noise stretch row, twice the gate area of M11 and of the CMFB diodes at the same W/L, gave 31.6 nV/rtHz at fast (from 33.2) and cut the common-mode margin at fast from 67.0 to 54.5 deg.
+     - The sinks carry about 21 % of the noise power and the input pair 54 %, and the larger diodes load cmc.
+     - Not kept. The noise row stays missed (it gates nothing).
