@@ -24,8 +24,8 @@ The signal polarity is outp - outn = G (inp - inn). The blocks are listed below.
 
 | Cell | Content |
 |---|---|
-| pga_ota | Folded-cascode first stage with a PMOS input pair drawn as a cross-quad (two devices a side), Monticelli class-AB output stage, 0.95 pF Miller capacitors with nulling resistors |
-| pga_cmfb | 100 kOhm rppd sense resistors with bypass capacitors, VDD/2 reference divider, degenerated PMOS error amplifier driving cmc |
+| pga_ota | Folded-cascode first stage with a PMOS input pair drawn as a cross-quad (two devices a side), cascode biases from replica stacks that track the degenerated sinks, Monticelli class-AB output stage, 0.95 pF Miller capacitors with nulling resistors. Drawn in layout/pga_ota.tcl |
+| pga_cmfb | 100 kOhm rppd sense resistors with bypass capacitors, VDD/2 reference divider, degenerated PMOS error amplifier driving cmc. Drawn in layout/pga_cmfb.tcl |
 | pga_bias | Beta multiplier with an rppd resistor and its start-up device, 10 uA sinks to the OTA and the CMFB |
 | pga_rnet | Two strings of 103 rppd units (4 um by 5.9 um), ten transmission-gate tap switches, and a VDD-domain gate that closes the gain-1 tap whenever no other tap is selected |
 | pga_lvlshift | 1.2 V to VDD level shifter whose output resolves low with vdd_core absent |
@@ -64,9 +64,9 @@ make signoff
 make test
 ```
 
-`make signoff` builds every netlist from source (xschem for the leaf cells, Yosys and tools/vlog2spice.py for the logic) and runs `signoff run signoff/pga.toml`. The project needs the `signoff` command, which judges every row of the specification against the benches under benches/ at the tt, slow and fast corners and over mismatch. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item stands in signoff/pending, which CI prints. `make test` runs the Python tests (pytest) of the measurement and search code and of the netlist converter. `.ci/run` installs what it uses and runs both.
+`make signoff` builds every netlist from source (xschem for the leaf cells, Yosys and tools/vlog2spice.py for the logic), draws the core (Magic), and runs `signoff run signoff/pga.toml`. The project needs the `signoff` command, which judges every row of the specification against the benches under benches/ at the tt, slow and fast corners and over mismatch. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item stands in signoff/pending, which CI prints. `make test` runs the Python tests (pytest) of the measurement and search code, the netlist converter and the kit-rule measure. `.ci/run` installs what it uses and runs both.
 
-Longer sweeps are make targets whose output is recorded under doc/records/ (`make offset300` for the 300-sample offset run).
+Longer sweeps are make targets whose output is recorded under doc/records/: `make offset300` for the 300-sample offset run, `make crossings` for the shortest benches at the crossings of the ranges, and `make screen` for the mismatch screen of every candidate.
 
 ## 4 Pins
 
@@ -85,13 +85,32 @@ Gain and offset are referred to the input pins. The source impedance adds to the
 
 ## 5 Design-specific corners
 
-The Python package variation/ builds the error budget of THD, gain error and offset on corners of this design. It screens the mismatch of every matched pair of the OTA and CMFB and of every string segment with ngspice's alter, keeps the six variables with the largest effect scaled by each figure's limit (at least one for each figure), fits a quadratic surface over supply, temperature and those six variables from a sparse sample, finds each figure's worst point inside the supply and temperature box and the 3-sigma ball, and simulates the transistors again there. It runs as the worstcase bench of the sign-off (`python3 -m variation.worstcase`), at most 120 runs a corner on three workers.
+The Python package variation/ builds the error budget of THD, gain error and offset on corners of this design. It runs as the worstcase bench of the sign-off (`python3 -m variation.worstcase`) at each corner, on three workers and at most 120 runs.
 
-## 6 Notes
+1. The candidates are listed in variation/candidates.toml: the difference of each matched pair that moves offset or gain, the common part of the class-AB and output pairs, the unpaired devices of the bias core and of the class-AB replicas, and the string parts before and after the gain-16 tap. Each is moved by one sigma with ngspice's alter, every move is read back, and on the drawn OTA each schematic device is found among the extracted fingers by its model and nets.
+2. Each figure keeps the variable with the largest effect against its limit, and the other places of the six go to the figure with the largest share of its linear variance still left out.
+3. A quadratic surface, with third and fourth powers of temperature, is fitted over supply, temperature and the six variables from 62 points, and each figure's worst point is searched in the box of supply and temperature and the 3-sigma ball.
+4. The transistors are simulated again at each worst point, and the THD surface is fitted again with the point when it misses by more than 1 dB, at most twice. A worst point better than nominal fails the run.
+5. The THD sigma that the surface predicts at the corner must reach 0.6 of the sigma of 16 seeded samples of the kit's statistical sections at the same corner (`spread_ratio_thd`). With 16 samples a surface that explains 10 % of the THD variance passes with a chance of 0.3 %, and one that explains 62 % fails with a chance of 4 %.
+
+The reported THD is the worst of every simulated point, seeded samples included. `make screen` screens every device of the OTA, CMFB and bias at tt, slow and fast, and fails when an entry left out of the search moves THD by more than 0.05 dB, gain error by more than 0.002 % or offset by more than 0.1 mV a sigma, or when a device is in no entry. Its record is doc/records/screen.txt. The candidates leave out the kit's rppd width and length mismatch and the MOS dW and dL terms, which the seeded samples carry.
+
+## 6 Layout
+
+pga_ota and pga_cmfb are drawn by one Magic Tcl script each under layout/, which `make layout` runs in batch to write build/gds/CELL.gds. The GDS is never committed. Each drawn cell has its own configuration of kind analog (signoff/pga_ota.toml, signoff/pga_cmfb.toml) with DRC, LVS against the schematic and its stability row on the extraction, and every bench of signoff/pga.toml simulates their C-only extraction inside the schematic network. The plots doc/pga_ota_layout.png and doc/pga_cmfb_layout.png are written by `make plots`.
+
+| Cell | Size | Matching |
+|---|---|---|
+| pga_ota | 168 um by 103.7 um (17,428 um2) | Input pair as a cross-quad of two rows of ten fingers with end dummies, folding sources, sinks with their degeneration, cascodes, class-AB devices, output stages, nulling resistors and Miller capacitors mirrored about the cell's axis |
+| pga_cmfb | 10,691 um2 | Sense and reference resistors interleaved in one row (c a b d d b a c) with end dummies, error pair mirrored about the centre line, diode loads and tail mirror interdigitated with dummies |
+
+`make rules` runs tools/kit_rules.py, the project's own measure of two of the kit's rules on every drawn GDS: the largest distance from an N+ area outside a well to a substrate tie (LU.b, 20 um), and the least space beside a wide line on Metal1 to Metal5 and TopMetal2. Three planted layout faults are caught by the drawn cells' configurations: the swapped drains of one half of the input quad (LVS), the resistors' EXTBlock left out (LVS) and the CMFB's substrate ties left out (the kit's DRC and the project's own measure).
+
+## 7 Notes
 
 - Each bias output sinks about 10 uA at tt. The current goes as 1/(mu R^2), so it is lowest at the crossing of ff, res wcs and -40 C, where the voltage across the bias resistor in the operating point of `make crossings` gives about 6.6 uA.
 - The level shifter's input inverter uses sg13_lv devices on vdd_core, because they keep about 0.6 V of overdrive at 1.08 V. Each shifter draws about 0.3 uA from VDD while its output is high.
 - During power-up with VDD first, two taps are closed for about 0.7 us while the gain-1 tap hands over to the selected one.
 - pga_ctrl.spice instantiates the kit's sg13g2 standard cells, which the kit supplies.
 - The OTA and CMFB schematics are written by cells/pga_ota_cmfb.py and the network schematic by cells/pga_rnet.py. `make check-generated` fails when a committed schematic differs from its script's output.
-- Every figure comes from simulation of the schematic netlists. No block is drawn yet, so no figure is from an extracted layout, and the behavioural model is not built, so none is from the model.
+- Each figure of the results says whether it comes from the extracted core or the schematic. The behavioural model is not built, so no figure is from the model.
