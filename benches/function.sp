@@ -61,6 +61,11 @@ vsrcn srcn 0 pwl(0 {vc-a0}
 
 .csparam vdd_half = {vdd / 2}
 
+* trtol 1 rather than 7 makes the step follow the gain code's edges. With the
+* default, a step across the gates' switching let Newton run away on their
+* stack nodes at ff, 3.6 V and -40 C (failure F21).
+.option trtol=1
+
 .control
 save v(outp) v(outn) v(inp) v(inn)
 tran 5n 48u 0 20n

@@ -37,6 +37,11 @@ vsrcn    srcn     0 pwl(0 0 {start_vdd} 0 {start_vdd + ramp_vdd} {vdd / 2})
 * 2 uV ran all twelve, and this bench only counts closed switches.
 .option abstol=1e-11 vntol=2e-6
 
+* trtol 1 rather than 7 makes the step follow the logic's edges while a supply
+* ramps. With the default, a step across the gates' switching let Newton run
+* away on their stack nodes at ff, 3.6 V and -40 C (failure F21).
+.option trtol=1
+
 * ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------

@@ -186,9 +186,9 @@ The whole amplifier on transistors was read as netlists and simulated at its ope
    * - D2
      - At ff, res wcs, 3.6 V and -40 C the function bench's gain change and the power-order bench (VDD first, 1 us ramp) stopped with 'timestep too small' at node inp.
      - medium
-     - See failure F21 and the open item ``crossing_fast_wcs_cold`` in signoff/pending.
-     - ``make crossings``, record doc/records/crossings.txt.
-     - see F21
+     - A numerical runaway of Newton during steps that crossed the gates' switching (failure F21). Both benches take trtol 1, so the step follows the edges at every corner.
+     - ``make crossings``, record doc/records/crossings.txt, and the function and power_order benches in sign-off.
+     - fixed, run in sign-off and by ``make crossings``
    * - D3
      - The least drain current of each output device over a THD period was not logged.
      - low

@@ -93,9 +93,9 @@ Each failure met while the PGA was designed is listed below with its cause and t
      - The gain logic and the new tap-0 gates switch with fast edges while a supply ramps slowly, and the default absolute tolerances left the solver no step that converged.
      - abstol 1e-11 and vntol 2 uV in this bench alone, which ran all twelve cases at the three corners. The bench only counts closed switches.
    * - F21
-     - At the crossing of ff, res wcs, 3.6 V and -40 C, the function bench (gain code 0 to 1) and the power-order bench (VDD first, 1 us ramp) stop with 'timestep too small' at node inp (``make crossings``). Both ran before the tap-0 gates were changed.
-     - Not yet known. The faster, skewed tap-0 gates switch two taps within nanoseconds while the pin node has almost no capacitance.
-     - Open, listed in signoff/pending. 1 pF of pin capacitance in the fixture ran the function bench there, but not the power-order case, and was not kept, so that the sign-off benches stay as they ran in CI.
+     - At the crossing of ff, res wcs, 3.6 V and -40 C, the function bench (gain code 0 to 1) and the power-order bench (VDD first, 1 us ramp) stopped with 'timestep too small' at node inp (``make crossings``). The same cases failed with the tap-0 gates as they were before failures F18 and F19 (two of nine runs), so the gate change was not the cause.
+     - A numerical runaway, not a fault of the circuit. ngspice's debug output showed Newton leaving the physical range during a step that crossed the gates' switching, first on stack nodes of the gain logic, then on the tap-0 NOR's stack nodes or_s1 and or_s2 (+1315 V). A rejected step restarted from the diverged point, so the step shrank to its least. No device gave a NaN at a physical bias. With the default truncation-error factor (trtol 7) the step controller let single steps of 20 ns (function bench) and 1 us (power-order bench) cross an edge.
+     - Three attempts failed first. A step bound (5 ns and 20 ns) ran the crossing cases but stopped the power-order bench at slow with the 1 ms ramp. Changing reltol moved which cases failed (five of nine and three of nine). 1 pF of pin capacitance ran the function case but not the power-order one and was not kept. trtol 1 in both benches, at every corner, lets the truncation error follow the edges. Both benches then ran every case at the four crossing corners and the three sign-off corners (``signoff sim`` of each bench on sweeps/crossings.toml and signoff/pga.toml), in 61 s and 26 s of wall time.
    * - F22
      - The THD record of the worst-case runs was just short of one period, so the spectrum was refused.
      - ngspice's first written point lies one step after the start of the record.
