@@ -107,7 +107,7 @@ Each failure met while the PGA was designed is listed below with its cause and t
    * - F24
      - The worst-case search's THD worst point at slow re-simulated better than nominal (-84.10 against -83.98 dBc), and eight seeded samples spread THD by 1.1 dB where its screen found at most 0.006 dB a sigma.
      - The candidates were differences of matched pairs. HD3 moves with what both halves share, the bias core (0.59 dB a sigma for M1 of the core at slow) and the class-AB replicas (0.36 dB for MDN1).
-     - Single devices and common parts are candidates, the free places among the six kept variables go to the figure with the most variance left out, and a check compares the surface's THD sigma with 16 seeded samples. The THD worst point at slow is now 2.2 dB worse than nominal.
+     - Single devices and common parts are candidates, the free places among the six kept variables go to the figure with the most variance left out, and a check compares the surface's THD sigma with 16 seeded samples. The THD worst point at slow is now 2.4 dB worse than nominal (-81.08 against -83.49 dBc in the worstcase bench of `.ci/run` on commit c999083).
    * - F25
      - A screen run with 91 resistor moves failed with 'not in the circuit' for a device that was there.
      - ngspice's notes on stderr cut into a printed value in the shared log ('back_62 = 5.9019Note: Starting dynamic gmin stepping').

@@ -33,27 +33,42 @@ The signal polarity is outp - outn = G (inp - inn). The blocks are listed below.
 
 ## 2 Results
 
-Every figure below is the worst over the tt, slow and fast corners (and the mismatch samples where the row has them) from one run of `.ci/run` on a clean clone of commit 3271710, which ran `signoff run signoff/pga.toml`. Every figure comes from the schematic netlists of the leaf cells, with estimated wire loads. None is from an extracted layout yet, and none from the behavioural model, which is not built.
+Every figure below is the worst over the tt, slow and fast corners (and the mismatch samples where the row has them) from one run of `.ci/run` on a clean clone of commit c999083, which ran `signoff run` on signoff/pga.toml, signoff/pga_ota.toml and signoff/pga_cmfb.toml. "Extracted core" means that pga_ota and pga_cmfb were simulated from their C-only extraction inside the schematic netlists of the other cells. No figure is from the behavioural model, which is not built.
 
-| Row | Limit | Result | Worst at | Status |
+| Row | Limit | Result | Worst at | From | Status |
+|---|---|---|---|---|---|
+| THD at gain 8, 10 kHz, 2 Vpp | at most -70 dBc | -83.49 dBc | slow | extracted core | met |
+| THD at gain 8, worst point of the search | at most -70 dBc | -81.08 dBc | slow | extracted core | met |
+| THD at gain 1 (stretch) | at most -80 dBc | -100.58 dBc | tt | extracted core | met |
+| Gain error at gain 16, 3 sigma of 30 samples | within 1.5 % | -0.333 % | fast | extracted core | met |
+| Gain error, gains 1 to 16, typical | at most 1.5 % | 0.023 % | tt | extracted core | met |
+| Gain error, gains 1 to 16 | at most 1.5 % | 0.037 % | fast | extracted core | met |
+| Input-referred offset, 3 sigma of 30 samples | within 10 mV | -5.98 mV | tt, gain 1 | extracted core | met |
+| Settling of a 2 V step to 0.1 %, gain 8 | at most 1.5 us | 0.661 us | slow, 85 C | extracted core | met |
+| Differential phase margin at gain 1 | at least 55 deg | 66.1 deg | fast, 85 C | extracted core | met |
+| Common-mode phase margin at gain 1 | at least 45 deg | 64.5 deg | fast, 85 C | extracted core | met |
+| Start-up after a supply ramp | at most 20 us | 1.20 us | slow | extracted core | met |
+| Quiescent supply current, typical | at most 1.2 mA | 0.476 mA | tt | extracted core | met |
+| Output common mode from VDD/2 | at most 50 mV | 4.37 mV | fast | extracted core | met |
+| Noise at gain 16, 10 kHz (stretch) | at most 25 nV/rtHz | 33.2 nV/rtHz | fast | extracted core | missed |
+| Model THD against transistors | within 3 dB | not built | | | open |
+| Gain logic benches and flow | no failure, no negative slack | not built | | | open |
+
+The project's own rows hold in the same run. They are listed below.
+
+| Row | Limit | Result | Worst at | From |
 |---|---|---|---|---|
-| THD at gain 8, 10 kHz, 2 Vpp | at most -70 dBc | -83.98 dBc | slow | met |
-| THD at gain 8, fitted worst point | at most -70 dBc | -84.10 dBc | slow | met |
-| THD at gain 1, typical (stretch) | at most -80 dBc | -101.0 dBc | tt | met |
-| Gain error at gain 16, 3 sigma of 30 samples | within 1.5 % | -0.489 % | fast | met |
-| Gain error, gains 1 to 16 | at most 1.5 % | 0.196 % | fast | met |
-| Input-referred offset, 3 sigma of 30 samples | within 10 mV | 5.84 mV | tt, gain 1 | met |
-| Settling of a 2 V step to 0.1 %, gain 8 | at most 1.5 us | 0.656 us | slow, 85 C | met |
-| Differential phase margin at gain 1 | at least 55 deg | 67.4 deg | fast, 85 C | met |
-| Common-mode phase margin at gain 1 | at least 45 deg | 67.4 deg | fast, 85 C | met |
-| Start-up after a supply ramp | at most 20 us | 1.22 us | slow | met |
-| Quiescent supply current, typical | at most 1.2 mA | 0.479 mA | tt | met |
-| Output common mode from VDD/2 | at most 50 mV | 7.57 mV | fast | met |
-| Noise at gain 16, 10 kHz (stretch) | at most 25 nV/rtHz | 33.3 nV/rtHz | fast | missed |
-| Model THD against transistors | within 3 dB | not built | | open |
-| Gain logic benches and flow | no failure, no negative slack | not built | | open |
+| Phase margin, every gain code | at least 55 deg | 66.1 deg | fast, 85 C | extracted core |
+| Common-mode phase margin, every gain code | at least 45 deg | 64.5 deg | fast, 85 C | extracted core |
+| Loop gain at gain 16, low frequency | at least 50.4 dB | 68.6 dB | fast, 85 C | extracted core |
+| Least Vds - Vdsat of the OTA, at rest | at least 50 mV | 60.2 mV | slow, 3.0 V | schematic OTA |
+| Least Vds - Vdsat of the OTA, output peaks | at least 50 mV | 59.9 mV | fast, 3.6 V | schematic OTA |
+| Output common mode, 3 sigma of 30 samples | within 50 mV | -32.2 mV | tt | extracted core |
+| Start-up from the zero-current state | at most 20 us | 0.24 us | slow, 3.0 V | extracted core |
+| Recovery from outputs latched at VDD | at most 50 mV | 4.15 mV | fast | extracted core |
+| Closed taps through supply orders and gain changes | at least 1, one at the end | 1 | every case | extracted core |
 
-The project's own rows hold as well: phase margins at every gain code (67.4 and 67.4 deg worst), start-up from the zero-current state (0.20 us), recovery from outputs latched at VDD (7.3 mV after 20 us), and at least one closed tap through both supply orders, gain changes and the loss of vdd_core. The 300-sample offset run (`make offset300`) gives 5.24 mV at 3 sigma, and the crossings of the ranges (`make crossings`) meet the THD, margin and start-up rows there (THD -83.98 dBc worst). At the crossing of ff, res wcs and -40 C two benches stop with 'timestep too small' and give no figure, which is listed as open. The open items are listed in signoff/pending.
+pga_ota.toml and pga_cmfb.toml pass DRC and LVS, with a phase margin of 66.1 deg (gain 1) and a common-mode phase margin of 66.1 deg on each cell's extraction at fast and 85 C. The worst-case search's THD worst point is worse than its nominal point at every corner (-84.91 against -89.84 dBc at tt, -81.08 against -83.49 at slow, -89.22 against -98.53 at fast), and its surface explains the seeded THD spread (`spread_ratio_thd` 0.95, 0.85 and 1.06 against 0.6). The 300-sample offset run (`make offset300`, doc/records/offset_300.txt) gives -5.07 mV at 3 sigma and an output common mode of -29.9 mV, and the crossings of the ranges (`make crossings`, doc/records/crossings.txt) meet every row there, with THD -83.49 dBc worst at ss, 3.0 V and -40 C, where the output devices keep at least 56.4 uA over a THD period. The open items are listed in signoff/pending.
 
 ## 3 Use
 
