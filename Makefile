@@ -12,9 +12,10 @@ XSCHEM_OPT := -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS    := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 
-.PHONY: all netlists layout test signoff offset300 crossings screen clean
+.PHONY: all netlists layout model test signoff offset300 crossings screen clean \
+        model-parameters model-thd model-spectrum
 
-all: netlists layout
+all: netlists layout model
 
 netlists: $(LEAVES:%=$(NETLIST)/%.spice) $(NETLIST)/pga_ctrl.spice
 
@@ -97,6 +98,17 @@ doc/%_layout.png: build/gds/%.gds tools/layout_png.py
 	$(PYTHON) tools/layout_png.py $< $@
 
 # ------------------------------------------------------------------------------
+# Behavioural model
+# ------------------------------------------------------------------------------
+
+model: build/model/pga.osdi
+
+build/model/pga.osdi: model/pga.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+	@test -s $@
+
+# ------------------------------------------------------------------------------
 # Checks
 # ------------------------------------------------------------------------------
 
@@ -138,6 +150,31 @@ screen: netlists layout
 	   done; \
 	   echo "# exit $$status"; } > $(RECORDS)/screen.txt
 	@tail -n 4 $(RECORDS)/screen.txt
+
+# Model records from the parameters that the model bench extracts at tt.
+# model-parameters reruns the bench and rewrites the committed file.
+MODEL_PARAMETERS := model/parameters_tt.txt
+
+model-parameters: netlists layout model
+	signoff sim signoff/pga.toml model --corner tt -j 2 --out build/model_tt
+	$(PYTHON) -m model.records parameters build/model_tt/spec/model/tt/command.log \
+	  $(MODEL_PARAMETERS)
+
+model-thd: model
+	@mkdir -p $(RECORDS)
+	@{ echo "# Written by make model-thd: python3 -m model.records thd $(MODEL_PARAMETERS)"; \
+	   OPENBLAS_NUM_THREADS=1 $(PYTHON) -m model.records thd $(MODEL_PARAMETERS) \
+	     --folder build/model/thd 2>&1; \
+	   echo "# exit $$?"; } > $(RECORDS)/model_thd.txt
+	@tail -n 4 $(RECORDS)/model_thd.txt
+
+model-spectrum: model
+	@mkdir -p $(RECORDS)
+	@{ echo "# Written by make model-spectrum: python3 -m model.records spectrum $(MODEL_PARAMETERS)"; \
+	   OPENBLAS_NUM_THREADS=1 $(PYTHON) -m model.records spectrum $(MODEL_PARAMETERS) \
+	     --folder build/model/spectrum 2>&1; \
+	   echo "# exit $$?"; } > $(RECORDS)/model_spectrum.txt
+	@tail -n 4 $(RECORDS)/model_spectrum.txt
 
 clean:
 	rm -rf build

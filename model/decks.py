@@ -1,0 +1,245 @@
+# ==============================================================================
+# decks.py    ngspice decks of the model bench
+# ==============================================================================
+
+SOURCE_OHM   = 50
+LOAD_OHM     = 10e3
+LOAD_FARAD   = 5e-12
+STRING_OHM   = 36e3
+FUNDAMENTAL  = 10e3
+MODEL_NAME   = "pga_model"
+MODEL_OPTIONS = "method=gear reltol=1e-7 abstol=1e-15 vntol=1e-12"
+
+# The thd bench's record: two coherent periods after 19 us of settling
+TRAN         = "tran 20n 220u 19u 20n"
+
+
+def code_of(gain):
+    codes = {1: 0, 2: 1, 4: 2, 8: 3, 16: 4}
+    if gain not in codes:
+        raise ValueError(f"gain {gain} is not one of 1, 2, 4, 8, 16")
+    return codes[gain]
+
+
+def gain_pins(gain, vdd_core):
+    code = code_of(gain)
+    return [f"vgain{bit} gain{bit} 0 {vdd_core * ((code >> bit) & 1):.6g}" for bit in range(3)]
+
+
+def input_peak(gain, vpp):
+    """Peak on each input for vpp differential at the output, the source drop made up."""
+    return vpp / 4 / gain * (1 + SOURCE_OHM * (1 + gain) / STRING_OHM)
+
+
+def fixture(instance):
+    return [
+        f"rsrcp srcp inp {SOURCE_OHM}",
+        f"rsrcn srcn inn {SOURCE_OHM}",
+        instance,
+        f"rload outp outn {LOAD_OHM:g}",
+        f"cloadp outp vss {LOAD_FARAD:g}",
+        f"cloadn outn vss {LOAD_FARAD:g}",
+        "vss vss 0 0",
+    ]
+
+
+def stimulus(gain, vpp, vdd):
+    peak = input_peak(gain, vpp)
+    return [
+        f"vsrcp srcp 0 sin({vdd / 2:.6g} {peak:.9g} {FUNDAMENTAL:g} 0 0 0)",
+        f"vsrcn srcn 0 sin({vdd / 2:.6g} {peak:.9g} {FUNDAMENTAL:g} 0 0 180)",
+    ]
+
+
+def transistor_includes(setup):
+    return [f".include {setup.header}", f".include {setup.netlist}",
+            f".include {setup.logic}", *[f".include {path}" for path in setup.includes]]
+
+
+# ------------------------------------------------------------------------------
+# Transistors
+# ------------------------------------------------------------------------------
+
+def transistor_thd(setup, gain, vpp):
+    lines = [
+        f"* PGA THD on transistors, gain {gain}, {vpp:g} Vpp",
+        *transistor_includes(setup),
+        f".include {setup.top}",
+        "",
+        *fixture("xdut inp inn outp outn gain0 gain1 gain2 vdd vdd_core vss pga_top"),
+        f"vvdd vdd 0 {setup.vdd:.6g}",
+        f"vvddcore vdd_core 0 {setup.vdd_core:.6g}",
+        *gain_pins(gain, setup.vdd_core),
+        *stimulus(gain, vpp, setup.vdd),
+        "",
+        ".control",
+        "save v(outp) v(outn)",
+        TRAN,
+        "wrdata thd.dat v(outp) v(outn)",
+        "echo run_complete",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def transistor_extract(setup, gain, noise_gain):
+    """Loop gain, DC sweep and noise at gain, then noise at noise_gain.
+
+    The blocks are wired as in pga_top with a probe in series with each OTA
+    output, as the loop bench does. The probes carry no DC, so the DC sweep
+    and the noise runs see the closed loop.
+    """
+    core = setup.vdd_core
+    lines = [
+        f"* PGA model parameters from transistors, gain {gain}",
+        *transistor_includes(setup),
+        "",
+        "xctrl gain0 gain1 gain2 sel0 sel1 sel2 sel3 sel4 vdd_core vss pga_ctrl",
+        *[f"xls{k} sel{k} tap{k} vdd vdd_core vss pga_lvlshift" for k in range(5)],
+        "xrnet inp inn outp outn vgp vgn tap0 tap1 tap2 tap3 tap4 vdd vss pga_rnet",
+        "xota vgp vgn otap otan cmc ib_ota vdd vss pga_ota",
+        "xcmfb outp outn cmc ib_cmfb vdd vss pga_cmfb",
+        "xbias ib_ota ib_cmfb vdd vss pga_bias",
+        "vprobep otap outp dc 0 ac 0",
+        "vproben otan outn dc 0 ac 0",
+        "iprobep 0 outp dc 0 ac 0",
+        "iproben 0 outn dc 0 ac 0",
+        "",
+        f"vcm cm 0 {setup.vdd / 2:.6g}",
+        "vinp srcp cm dc 0 ac 0",
+        "vinn srcn cm dc 0",
+        *fixture(""),
+        f"vvdd vdd 0 {setup.vdd:.6g}",
+        f"vvddcore vdd_core 0 {core:.6g}",
+        *gain_pins(gain, core),
+        "",
+        ".control",
+        "set numdgt=15",
+        "save outp outn otap otan inp vgp vgn vprobep#branch vproben#branch vinp#branch",
+        "",
+        "* Output common mode at rest",
+        "op",
+        f"let vocm_offset = (v(outp) + v(outn)) / 2 - {setup.vdd / 2:.9g}",
+        "print vocm_offset",
+        "",
+        "* Closed-loop DC sweep",
+        "dc vinp -0.05 0.05 0.01",
+        "let vod = v(outp) - v(outn)",
+        "let vid = v(vgp) - v(vgn)",
+        "let drop = v(inp) - v(vgp)",
+        "let current = -i(vinp)",
+        "wrdata dc.dat vod vid drop current",
+        "",
+        "* Differential loop gain, voltage then current injection",
+        "alter @vprobep[acmag] = 1",
+        "alter @vproben[acmag] = -1",
+        "ac dec 20 1 100meg",
+        "let tv = -(v(otap) - v(otan)) / (v(outp) - v(outn))",
+        "set run1 = $curplot",
+        "alter @vprobep[acmag] = 0",
+        "alter @vproben[acmag] = 0",
+        "alter @iprobep[acmag] = 1",
+        "alter @iproben[acmag] = -1",
+        "ac dec 20 1 100meg",
+        "let ip = (i(vprobep) - i(vproben)) / 2",
+        "let ti = -ip / (ip + 1)",
+        "let t = ({$run1}.tv * ti - 1) / ({$run1}.tv + ti + 2)",
+        "let t_mag = mag(t)",
+        "let t_ph = 180 / pi * cph(t)",
+        "wrdata loop.dat t_mag t_ph",
+        "alter @iprobep[acmag] = 0",
+        "alter @iproben[acmag] = 0",
+        "",
+        "* Noise with each device's share, which the save list above would hide",
+        "save all",
+        "alter @vinp[acmag] = 1",
+        "noise v(outp,outn) vinp dec 10 1 1meg 1",
+        "setplot previous",
+        "set filetype=ascii",
+        "write noise.raw",
+        "setplot const",
+        "",
+        f"* Noise at gain {noise_gain}, for the comparison with the model",
+        *[f"alter vgain{bit} dc = {core * ((code_of(noise_gain) >> bit) & 1):.6g}"
+          for bit in range(3)],
+        "noise v(outp,outn) vinp dec 10 1k 100k",
+        "setplot previous",
+        "let at_10k = abs(frequency - 10k) eq vecmin(abs(frequency - 10k))",
+        "let noise_nv = 1e9 * vecmax(at_10k * inoise_spectrum)",
+        "print noise_nv",
+        "echo run_complete",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Model
+# ------------------------------------------------------------------------------
+
+def model_card(parameters):
+    values = " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
+    return f".model {MODEL_NAME} pga {values}"
+
+
+def model_preamble(setup, parameters, title):
+    return [
+        f"* {title}",
+        model_card(parameters),
+        f".temp {setup.temp:.6g}",
+        "",
+        "* Tight tolerances, because the model is cheap and the records reach",
+        "* harmonics far below -120 dBc at small amplitudes",
+        f".options {MODEL_OPTIONS}",
+        "",
+        *fixture(f"ndut inp inn outp outn gain0 gain1 gain2 vdd vdd_core vss {MODEL_NAME}"),
+        f"vvdd vdd 0 {setup.vdd:.6g}",
+        f"vvddcore vdd_core 0 {setup.vdd_core:.6g}",
+    ]
+
+
+def model_thd(setup, parameters, gain, vpp, periods=2, record="thd.dat"):
+    period = 1 / FUNDAMENTAL
+    tran = (TRAN if periods == 2 else
+            f"tran 20n {19e-6 + periods * period + 1e-6:.9g} 19u 20n")
+    lines = [
+        *model_preamble(setup, parameters, f"PGA model THD, gain {gain}, {vpp:g} Vpp"),
+        *gain_pins(gain, setup.vdd_core),
+        *stimulus(gain, vpp, setup.vdd),
+        "",
+        ".control",
+        f"pre_osdi {setup.osdi}",
+        "set num_threads=1",
+        "save v(outp) v(outn)",
+        tran,
+        f"wrdata {record} v(outp) v(outn)",
+        "echo run_complete",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def model_noise(setup, parameters, gain):
+    lines = [
+        *model_preamble(setup, parameters, f"PGA model noise, gain {gain}"),
+        *gain_pins(gain, setup.vdd_core),
+        f"vcm cm 0 {setup.vdd / 2:.6g}",
+        "vsrcp srcp cm dc 0 ac 1",
+        "vsrcn srcn cm dc 0",
+        "",
+        ".control",
+        f"pre_osdi {setup.osdi}",
+        "set num_threads=1",
+        "noise v(outp,outn) vsrcp dec 10 1k 100k",
+        "setplot previous",
+        "let at_10k = abs(frequency - 10k) eq vecmin(abs(frequency - 10k))",
+        "let noise_nv = 1e9 * vecmax(at_10k * inoise_spectrum)",
+        "print noise_nv",
+        "echo run_complete",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
