@@ -197,9 +197,10 @@ def run(settings):
         "transistor_thd_fit": decks.transistor_thd(setup, GAIN, FIT_VPP),
         "transistor_thd":     decks.transistor_thd(setup, GAIN, OUTPUT_VPP),
     }
+    # The two THD runs are the longest, so they start first
+    order = ("transistor_thd_fit", "transistor_thd", "transistor_extract")
     with ThreadPoolExecutor(WORKERS) as pool:
-        futures = {name: pool.submit(simulate, folder, name, text)
-                   for name, text in sorted(jobs.items(), key=lambda item: item[0] == "transistor_extract")}
+        futures = {name: pool.submit(simulate, folder, name, jobs[name]) for name in order}
         results, failures = {}, []
         for name, future in futures.items():
             try:
