@@ -144,3 +144,19 @@ Each failure met while the PGA was designed is listed below with its cause and t
      - The one recorded attempt at the noise stretch row, twice the gate area of M11 and of the CMFB diodes at the same W/L, gave 31.6 nV/rtHz at fast (from 33.2) and cut the common-mode margin at fast from 67.0 to 54.5 deg.
      - The sinks carry about 21 % of the noise power and the input pair 54 %, and the larger diodes load cmc.
      - Not kept. The noise row stays missed (it gates nothing).
+   * - F34
+     - The model bench's noise run stopped with "no data saved for Noise analysis".
+     - The save list of the operating point, DC sweep and loop-gain runs in the same deck left out every noise vector.
+     - ``save all`` before the noise runs.
+   * - F35
+     - ``setplot noise1`` named no plot in the model bench, and its second noise run read the integrated noise of the first.
+     - Noise plots are numbered across the deck, so after other analyses the first spectrum is not noise1.
+     - ``setplot previous`` right after each noise run, which selects the spectrum in front of the integrated plot.
+   * - F36
+     - The fit of the OTA input noise as white plus 1/f over 10 Hz to 20 kHz gave a negative white power at tt.
+     - The flicker corner lies near 22 kHz, above the band, and the flicker power falls as 1/f^1.12.
+     - Fit from 10 Hz to 1 MHz with the noise gain's roll-off taken out by the measured loop gain (1 + 1/T), and the exponent chosen on a grid from 0.70 to 1.50. The model's noise at gain 16 and 10 kHz then lands within 0.05 dB of the transistors.
+   * - F37
+     - A cubic taken from the OTA's closed-loop DC transfer at gain 8 (0.037 /V^2 referred to the output, from a scratch DC sweep at tt) gave a model THD of -78.6 dBc against -89.8 dBc on the transistors.
+     - At DC the output stage's gain change with swing is seen whole, while at 10 kHz the Miller loop around the output stage suppresses it, which a model with its nonlinearity after both poles can't show.
+     - The cubic is fitted to HD3 of a transistor run at 1 Vpp, gain 8 and 10 kHz, and the model is compared at 2 Vpp, which gives 0.69 dB at tt.

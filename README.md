@@ -33,7 +33,7 @@ The signal polarity is outp - outn = G (inp - inn). The blocks are listed below.
 
 ## 2 Results
 
-Every figure below is the worst over the tt, slow and fast corners (and the mismatch samples where the row has them) from one run of `.ci/run` on a clean clone of commit c999083, which ran `signoff run` on signoff/pga.toml, signoff/pga_ota.toml and signoff/pga_cmfb.toml. "Extracted core" means that pga_ota and pga_cmfb were simulated from their C-only extraction inside the schematic netlists of the other cells. No figure is from the behavioural model, which is not built.
+Every figure below is the worst over the tt, slow and fast corners (and the mismatch samples where the row has them) from one run of `.ci/run` on a clean clone of commit c999083, which ran `signoff run` on signoff/pga.toml, signoff/pga_ota.toml and signoff/pga_cmfb.toml. The model rows are the exception. They come from `signoff sim signoff/pga.toml model --corner tt` and `--corner slow,fast` on the model's own commit, and no whole run has been made since. "Extracted core" means that pga_ota and pga_cmfb were simulated from their C-only extraction inside the schematic netlists of the other cells.
 
 | Row | Limit | Result | Worst at | From | Status |
 |---|---|---|---|---|---|
@@ -51,7 +51,7 @@ Every figure below is the worst over the tt, slow and fast corners (and the mism
 | Quiescent supply current, typical | at most 1.2 mA | 0.476 mA | tt | extracted core | met |
 | Output common mode from VDD/2 | at most 50 mV | 4.37 mV | fast | extracted core | met |
 | Noise at gain 16, 10 kHz (stretch) | at most 25 nV/rtHz | 33.2 nV/rtHz | fast | extracted core | missed |
-| Model THD against transistors | within 3 dB | not built | | | open |
+| Model THD against transistors, gain 8 | within 3 dB | 0.69 dB | tt | model against extracted core | met |
 | Gain logic benches and flow | no failure, no negative slack | not built | | | open |
 
 The project's own rows hold in the same run. They are listed below.
@@ -67,6 +67,7 @@ The project's own rows hold in the same run. They are listed below.
 | Start-up from the zero-current state | at most 20 us | 0.24 us | slow, 3.0 V | extracted core |
 | Recovery from outputs latched at VDD | at most 50 mV | 4.15 mV | fast | extracted core |
 | Closed taps through supply orders and gain changes | at least 1, one at the end | 1 | every case | extracted core |
+| OTA gain-bandwidth with its load, for the model | at least 14 MHz | 15.70 MHz | slow | extracted core |
 
 pga_ota.toml and pga_cmfb.toml pass DRC and LVS, with a phase margin of 66.1 deg (gain 1) and a common-mode phase margin of 66.1 deg on each cell's extraction at fast and 85 C. The worst-case search's THD worst point is worse than its nominal point at every corner (-84.91 against -89.84 dBc at tt, -81.08 against -83.49 at slow, -89.22 against -98.53 at fast), and its surface explains the seeded THD spread (`spread_ratio_thd` 0.95, 0.85 and 1.06 against 0.6). The 300-sample offset run (`make offset300`, doc/records/offset_300.txt) gives -5.07 mV at 3 sigma and an output common mode of -29.9 mV, and the crossings of the ranges (`make crossings`, doc/records/crossings.txt) meet every row there, with THD -83.49 dBc worst at ss, 3.0 V and -40 C, where the output devices keep at least 56.4 uA over a THD period. The open items are listed in signoff/pending.
 
@@ -81,7 +82,7 @@ make test
 
 `make signoff` builds every netlist from source (xschem for the leaf cells, Yosys and tools/vlog2spice.py for the logic), draws the core (Magic), and runs `signoff run signoff/pga.toml`. The project needs the `signoff` command, which judges every row of the specification against the benches under benches/ at the tt, slow and fast corners and over mismatch. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item stands in signoff/pending, which CI prints. `make test` runs the Python tests (pytest) of the measurement and search code, the netlist converter and the kit-rule measure. `.ci/run` installs what it uses and runs both.
 
-Longer sweeps are make targets whose output is recorded under doc/records/: `make offset300` for the 300-sample offset run, `make crossings` for the shortest benches at the crossings of the ranges, and `make screen` for the mismatch screen of every candidate.
+Longer sweeps are make targets whose output is recorded under doc/records/: `make offset300` for the 300-sample offset run, `make crossings` for the shortest benches at the crossings of the ranges, `make screen` for the mismatch screen of every candidate, and `make model-thd` and `make model-spectrum` for the model's records (section 7).
 
 ## 4 Pins
 
@@ -121,11 +122,51 @@ pga_ota and pga_cmfb are drawn by one Magic Tcl script each under layout/, which
 
 `make rules` runs tools/kit_rules.py, the project's own measure of two of the kit's rules on every drawn GDS: the largest distance from an N+ area outside a well to a substrate tie (LU.b, 20 um), and the least space beside a wide line on Metal1 to Metal5 and TopMetal2. Three planted layout faults are caught by the drawn cells' configurations: the swapped drains of one half of the input quad (LVS), the resistors' EXTBlock left out (LVS) and the CMFB's substrate ties left out (the kit's DRC and the project's own measure).
 
-## 7 Notes
+## 7 Behavioural model
+
+model/pga.va is a Verilog-A model of the whole amplifier with the pins of pga_top. `make model` compiles it with OpenVAF to build/model/pga.osdi, which ngspice loads with `pre_osdi`. The gain code is read from gain0 to gain2 against half of vdd_core, and it sets the tap of two 36 kOhm strings of ideal resistors with their thermal noise. The closed-loop gain, its error and its bandwidth therefore come from the model's own feedback. The OTA is a voltage gain with two poles and an input noise source, followed by a cubic of the differential output and an output common mode at VDD/2 plus an offset. Its parameters are listed below.
+
+| Parameter | Meaning | tt |
+|---|---|---|
+| string_ohm | Total resistance of one string | 35,987 Ohm |
+| dc_gain_db | OTA DC gain with its load | 97.27 dB |
+| gbw_hz | OTA gain-bandwidth with its load | 18.51 MHz |
+| second_pole_hz | Second pole of the OTA | 42.96 MHz |
+| cubic_per_v2 | Cubic of the differential output, y + c y^3 | 0.01004 /V^2 |
+| output_cm_offset_v | Output common mode from VDD/2 | -3.85 mV |
+| noise_white_nv | White noise at the OTA input | 14.75 nV/rtHz |
+| flicker_corner_hz | Corner of the flicker noise | 22.4 kHz |
+| flicker_exponent | Exponent of the flicker noise power | 1.12 |
+
+The model bench (`python3 -m model.bench`, a command bench of signoff/pga.toml) takes these parameters from transistor runs at the corner, through the corner's models and the extracted core.
+
+1. One deck wires the blocks as pga_top does at gain 8, with a probe at each OTA output. Its operating point gives the output common mode. A closed-loop DC sweep gives the string resistance from the input current. Middlebrook's double injection gives the loop gain T, and with the feedback factor of the string and the 50 Ohm source, the DC gain, the gain-bandwidth at 100 kHz and the second pole from the phase at the unity-gain frequency.
+2. The same deck runs .noise. The output noise of the OTA, CMFB and bias devices is referred to the OTA input through the feedback factor and (1 + 1/T), and fitted from 10 Hz to 1 MHz as white noise plus flicker noise with its corner and exponent.
+3. The cubic is fitted to HD3 of a transistor run at gain 8, 10 kHz and 1 Vpp, with one trial run of the model.
+4. The model and the transistors are then run at gain 8, 10 kHz and 2 Vpp with the thd bench's stimulus, 50 Ohm source and load. The bench prints `thd_delta_db`, the absolute difference of their THD, and every parameter.
+
+The transistor run at 2 Vpp takes no part in the fit, so the comparison can fail. The model's noise at gain 16 and 10 kHz is compared with the transistors' in the same bench as a check of the noise fit. The bench takes about 55 s on two workers. The figures of its runs are listed below.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| THD at gain 8, 2 Vpp, transistors | -89.84 dBc | -83.49 dBc | -98.53 dBc |
+| THD at gain 8, 2 Vpp, model | -89.15 dBc | -81.86 dBc | -98.32 dBc |
+| thd_delta_db (row at most 3 dB, tt only) | 0.69 dB | 1.63 dB | 0.21 dB |
+| Noise at gain 16 and 10 kHz, transistors | 30.66 nV/rtHz | 27.04 nV/rtHz | 33.21 nV/rtHz |
+| Noise at gain 16 and 10 kHz, model | 30.49 nV/rtHz | 26.90 nV/rtHz | 33.10 nV/rtHz |
+| Gain-bandwidth (row at least 14 MHz) | 18.51 MHz | 15.70 MHz | 23.22 MHz |
+
+The tt column comes from `make model-parameters`, which runs `signoff sim signoff/pga.toml model --corner tt` and writes the parameters to model/parameters_tt.txt. The other columns come from `signoff sim signoff/pga.toml model --corner slow,fast`. The model gives -102.13 dBc at gain 1 and 2 Vpp against -100.58 dBc from the thd bench at tt.
+
+The records of the model use the tt parameters of model/parameters_tt.txt. `make model-thd` writes doc/records/model_thd.txt, THD against output amplitude from 0.1 to 2.4 Vpp at each gain. `make model-spectrum` writes doc/records/model_spectrum.txt, the harmonics of 64 periods at gain 8 and 2 Vpp. The model's THD at 2 Vpp is -102.13, -98.62, -94.21, -89.15 and -83.73 dBc at gains 1 to 16, and -80.69 dBc at gain 16 and 2.4 Vpp. The model has no slew limit, no supply current and no clipping at the rails, so its records hold only where the transistors stay linear.
+
+A planted fault checks that the model's figures follow the circuit. tests/faults/ota_bias_half.patch draws the OTA's bias sink M5 in pga_bias (a schematic cell, so the fault reaches every simulation) at half the width of M1. The OTA then runs on half its current, and the gain-bandwidth extracted at tt falls from 18.51 to 10.53 MHz against the row's 14 MHz (`signoff sim signoff/pga.toml model --corner tt` on a patched clone). The row's limit is the budget's worst-case gain-bandwidth, which gives 34 dB of loop gain at gain 8 and 30 kHz.
+
+## 8 Notes
 
 - Each bias output sinks about 10 uA at tt. The current goes as 1/(mu R^2), so it is lowest at the crossing of ff, res wcs and -40 C, where the voltage across the bias resistor in the operating point of `make crossings` gives about 6.6 uA.
 - The level shifter's input inverter uses sg13_lv devices on vdd_core, because they keep about 0.6 V of overdrive at 1.08 V. Each shifter draws about 0.3 uA from VDD while its output is high.
 - During power-up with VDD first, two taps are closed for about 0.7 us while the gain-1 tap hands over to the selected one.
 - pga_ctrl.spice instantiates the kit's sg13g2 standard cells, which the kit supplies.
 - The OTA and CMFB schematics are written by cells/pga_ota_cmfb.py and the network schematic by cells/pga_rnet.py. `make check-generated` fails when a committed schematic differs from its script's output.
-- Each figure of the results says whether it comes from the extracted core or the schematic. The behavioural model is not built, so no figure is from the model.
+- Each figure of the results says whether it comes from the extracted core, the schematic or the model.
