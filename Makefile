@@ -70,6 +70,16 @@ $(NETLIST)/pga_ctrl.v: rtl/pga_ctrl.sv synth/pga_ctrl.ys build/lib/$(LIBERTY)
 $(NETLIST)/pga_ctrl.spice: $(NETLIST)/pga_ctrl.v tools/vlog2spice.py
 	$(PYTHON) tools/vlog2spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
 
+.PHONY: logic flow
+
+# Testbenches on the RTL and the gate netlist, in build/logic
+logic: $(NETLIST)/pga_ctrl.v
+	bash benches/logic.sh
+
+# Placement and routing of the gate netlist, in build/flow
+flow: $(NETLIST)/pga_ctrl.v
+	bash flow/run.sh
+
 # ------------------------------------------------------------------------------
 # Drawn cells
 # ------------------------------------------------------------------------------
