@@ -160,3 +160,15 @@ Each failure met while the PGA was designed is listed below with its cause and t
      - A cubic taken from the OTA's closed-loop DC transfer at gain 8 (0.037 /V^2 referred to the output, from a scratch DC sweep at tt) gave a model THD of -78.6 dBc against -89.8 dBc on the transistors.
      - At DC the output stage's gain change with swing is seen whole, while at 10 kHz the Miller loop around the output stage suppresses it, which a model with its nonlinearity after both poles can't show.
      - The cubic is fitted to HD3 of a transistor run at 1 Vpp, gain 8 and 10 kHz, and the model is compared at 2 Vpp, which gives 0.69 dB at tt.
+   * - F38
+     - The first slack report of the routed decoder held a path header for every output and no path.
+     - OpenROAD's report_checks writes to the terminal and returns an empty string, so the report file got nothing from it.
+     - flow/report.tcl catches each report with sta::redirect_string_begin and sta::redirect_string_end, and flow/run.sh fails on any output check without exactly one slack line.
+   * - F39
+     - The slack report stopped with a segmentation fault (exit 139) in its electrical check.
+     - sta::max_fanout_violation_count crashes OpenROAD on this design.
+     - The slew, capacitance and fanout violators are counted from report_check_types -violators.
+   * - F40
+     - With the planted fault high_codes_gain16, ``make netlists`` stopped in tools/vlog2spice.py, so the fault could not be built.
+     - The fault drives sel4 from gain2 alone, and Yosys writes that connection as an assign, for which the converter has no cell.
+     - synth/pga_ctrl.ys maps direct connections to sg13g2_buf_1 (insbuf) and constants to tie cells (hilomap). The netlist of the decoder is unchanged.

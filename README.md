@@ -52,7 +52,9 @@ Every figure below is the worst over the tt, slow and fast corners (and the mism
 | Output common mode from VDD/2 | at most 50 mV | 4.37 mV | fast | extracted core | met |
 | Noise at gain 16, 10 kHz (stretch) | at most 25 nV/rtHz | 33.2 nV/rtHz | fast | extracted core | missed |
 | Model THD against transistors, gain 8 | within 3 dB | 0.69 dB | tt | model against extracted core | met |
-| Gain logic benches and flow | no failure, no negative slack | not built | | | open |
+| Gain logic benches and flow | no failure, no negative slack | 0 failures, 8.11 ns least slack, 0 violations | fast (hold) | routed gates | met |
+
+The gain-logic row is not from that run. It comes from the logic and flow benches run alone (section 8).
 
 The project's own rows hold in the same run. They are listed below.
 
@@ -162,7 +164,26 @@ The records of the model use the tt parameters of model/parameters_tt.txt. `make
 
 A planted fault checks that the model's figures follow the circuit. tests/faults/ota_bias_half.patch draws the OTA's bias sink M5 in pga_bias (a schematic cell, so the fault reaches every simulation) at half the width of M1. The OTA then runs on half its current, and the gain-bandwidth extracted at tt falls from 18.51 to 10.53 MHz against the row's 14 MHz (`signoff sim signoff/pga.toml model --corner tt` on a patched clone). The row's limit is the budget's worst-case gain-bandwidth, which gives 34 dB of loop gain at gain 8 and 30 kHz.
 
-## 8 Notes
+## 8 Gain logic
+
+pga_ctrl decodes the gain pins into one select for each tap. Its Yosys netlist (build/netlist/pga_ctrl.v, nine cells) is converted by tools/vlog2spice.py into the transistor-level netlist that every analog bench simulates, so the analog figures include the decoder's own gates. The same netlist is placed and routed with the OpenROAD flow (flow/, `make flow`), which gives the area, timing and rule figures that a SPICE run does not give. The routed block is not part of the IP's SPICE view.
+
+The logic bench (`make logic`) runs two testbenches under Icarus, each on the RTL and on the gate netlist with the kit's cell models. The truth-table testbench compares the five selects with the decoding of section 4 for every code. The reset testbench starts with every gain pin unknown, drives each code and counts selects that are still x or z. With unknown pins the RTL case falls to its default and gives a known select, so that testbench catches only unknowns that the logic makes from driven pins (an undriven or doubly driven select). The planted fault tests/faults/high_codes_gain16.patch decodes codes 5 to 7 to gain 16, and gives 6 failures (3 codes on the RTL and 3 on the gates) in `signoff sim signoff/pga.toml logic` on a copy with the patch applied and `make netlists` run.
+
+The flow runs the platform ihp-sg13g2 at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. The SDC has a 20 ns virtual clock, 4 ns input and output delays on every port, and a 5 % derate (0.95 early, 1.05 late). The die is 100 um square with a 65 um core, because the stock power grid needs room for its TopMetal1 and TopMetal2 straps. The flow adds a buffer at each of the eight ports, so the routed block has 17 cells against the nine that the analog benches simulate.
+
+The figures of the routed decoder are listed below. They come from `signoff sim signoff/pga.toml logic --out build/sim_logic` and `signoff sim signoff/pga.toml flow --out build/sim_flow` on a clean clone of commit 5411fed.
+
+| Figure | Value | Corner |
+|---|---|---|
+| Testbench failures (RTL and gates) | 0 | |
+| Worst setup slack | 11.35 ns (sel3) | slow |
+| Worst hold slack | 8.11 ns (sel1) | fast |
+| Router, antenna and electrical violations | 0 | slow and fast |
+| Cell area | 131 um2 (73 um2 without the port buffers) | |
+| Decoder delay, gain pin to select | 0.65 ns at most | slow |
+
+## 9 Notes
 
 - Each bias output sinks about 10 uA at tt. The current goes as 1/(mu R^2), so it is lowest at the crossing of ff, res wcs and -40 C, where the voltage across the bias resistor in the operating point of `make crossings` gives about 6.6 uA.
 - The level shifter's input inverter uses sg13_lv devices on vdd_core, because they keep about 0.6 V of overdrive at 1.08 V. Each shifter draws about 0.3 uA from VDD while its output is high.
