@@ -102,7 +102,14 @@ build/gds/%.gds: layout/%.tcl
 rules: layout
 	$(PYTHON) tools/kit_rules.py build/gds/*.gds
 
-plots: $(LAYOUTS:%=doc/%_layout.png)
+plots: $(LAYOUTS:%=doc/%_layout.png) datasheet-plots
+
+# Typical curves at tt on the extracted core, simulated under build/plots.
+# The THD curves come from the model record, and without it the script stops
+# before any simulation.
+.PHONY: datasheet-plots
+datasheet-plots: netlists layout
+	$(PYTHON) tools/datasheet_plots.py
 
 doc/%_layout.png: build/gds/%.gds tools/layout_png.py
 	$(PYTHON) tools/layout_png.py $< $@
