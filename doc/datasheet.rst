@@ -1,0 +1,457 @@
+==============================================
+SG13G2 programmable-gain amplifier (pga_top)
+==============================================
+
+Datasheet, first draft. The results of section 4 are filled in from the final sign-off run.
+
+1 Description
+=============
+
+pga_top is a fully differential programmable-gain amplifier for the ADC front end of a mixed-signal microcontroller on IHP SG13G2. It gives gains of 1, 2, 4, 8 and 16, set by three static 1.2 V pins, and drives a 10 kOhm differential, 5 pF a side sampling load at 2 Vpp differential output with -70 dBc THD or better at 10 kHz. It runs on the 3.3 V sg13_hv devices from 3.0 to 3.6 V over -40 to 85 C, and holds its output common mode at half supply.
+
+The amplifier is inverting. One rppd string a side runs from an input pin to the opposite output, and the OTA input is switched to one tap of it. The tap switches therefore carry no DC current, and each gain is a ratio of identical resistor units. The signal polarity is outp - outn = G (inp - inn).
+
+.. code-block:: text
+
+    gain[2:0] --> pga_ctrl --sel[4:0]--> pga_lvlshift x5 --tap[4:0] (VDD levels)
+     (1.2 V)      (stdcells, 1.2 V)                          |
+                                                             v
+    inp --[ string P: input part | taps | feedback part ]-- outn
+                                  |vgp
+                             +----------+
+                             | pga_ota  |==> outp, outn --> 10 kOhm, 5 pF a side
+                             +----------+
+                                  |vgn   ^cmc        ^ibias
+    inn --[ string N: input part | taps | feedback part ]-- outp
+               (pga_rnet)           pga_cmfb      pga_bias
+
+The blocks are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Cell
+     - Content
+   * - pga_ota
+     - Folded-cascode first stage with a PMOS input pair drawn as a cross-quad, cascode biases from replica stacks, Monticelli class-AB output stage, 0.95 pF Miller capacitors with nulling resistors
+   * - pga_cmfb
+     - 100 kOhm rppd sense resistors with bypass capacitors, VDD/2 reference divider, degenerated PMOS error amplifier driving cmc
+   * - pga_bias
+     - Beta multiplier with an rppd resistor and its start-up device, 10 uA sinks to the OTA and the CMFB
+   * - pga_rnet
+     - Two strings of 103 rppd units (4 um by 5.9 um), ten transmission-gate tap switches, and a VDD-domain gate that closes the gain-1 tap whenever no other tap is selected
+   * - pga_lvlshift
+     - 1.2 V to VDD level shifter whose output resolves low with vdd_core absent
+   * - pga_ctrl
+     - Gain decoder in SystemVerilog, synthesised to the kit's 1.2 V standard cells
+
+2 Pins
+======
+
+The pins of the SPICE top cell pga_top (spice/pga_top.spice) are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 62
+
+   * - Pin
+     - Direction
+     - Description
+   * - inp, inn
+     - input
+     - Differential input, common mode VDD/2 +/- 0.25 V
+   * - outp, outn
+     - output
+     - Differential output, common mode VDD/2
+   * - gain0, gain1, gain2
+     - input, 1.2 V
+     - Code k selects gain 2^k (k = 0 to 4). Codes 5 to 7 select gain 1. Always driven.
+   * - vdd
+     - supply
+     - Analog supply
+   * - vdd_core
+     - supply
+     - Gain logic and level-shifter inputs
+   * - vss
+     - ground
+     - Substrate and both supply domains
+
+The gain code is decoded as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Code (gain2 gain1 gain0)
+     - Gain
+     - Input resistance
+   * - 000
+     - 1
+     - 18.0 kOhm
+   * - 001
+     - 2
+     - 12.0 kOhm
+   * - 010
+     - 4
+     - 7.2 kOhm
+   * - 011
+     - 8
+     - 4.0 kOhm
+   * - 100
+     - 16
+     - 2.1 kOhm
+   * - 101, 110, 111
+     - 1
+     - 18.0 kOhm
+
+3 Operating conditions
+======================
+
+The amplifier is specified over the conditions below. The testbenches drive the inputs through 50 Ohm a side, and gain and offset are referred to the input pins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14 24
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply vdd
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - Logic supply vdd_core
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - Load, differential
+     -
+     - 10
+     -
+     - kOhm
+   * - Load, each output to vss
+     -
+     - 5
+     -
+     - pF
+   * - Differential output, THD rows
+     -
+     - 2
+     -
+     - Vpp
+   * - Source resistance of the testbenches, each input
+     -
+     - 50
+     -
+     - Ohm
+
+The source resistance adds to the input part of the string, so it lowers the gain by 0.047 % per Ohm at gain 16. A source below 5 Ohm keeps this under 0.25 %. The sign-off corners are tt (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, resistors, capacitors and bipolars wcs) and fast (ff, 3.6 V, 85 C, bcs), with vdd_core at 1.2, 1.08 and 1.32 V.
+
+4 Electrical characteristics
+============================
+
+Each row below is a row of the specification with its limit. The status and the two figures given come from the latest full sign-off run in CI (`.ci/run`, which runs ``signoff run signoff/pga.toml``), whose log prints the failed rows and the stretch rows' figures but not the figures of the rows that passed. Those cells read "from the final run" and are filled in from the final CI run. "Extracted core" means that pga_ota and pga_cmfb are simulated from their C-only extraction inside the schematic netlists of the other cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 14 10 12 12 14
+
+   * - Row
+     - Limit
+     - Result
+     - Worst at
+     - From
+     - Status
+     - Run (bench)
+   * - Gain error, gains 1 to 16, typical (function_typical)
+     - at most 1.5 %
+     - from the final run
+     - tt
+     - extracted core
+     - met
+     - function
+   * - Gain error, gains 1 to 16 (function_corners)
+     - at most 1.5 %
+     - from the final run
+     - from the final run
+     - extracted core
+     - met
+     - function
+   * - Output common mode from VDD/2, gains 1 to 16 (output_cm)
+     - at most 50 mV
+     - from the final run
+     - from the final run
+     - extracted core
+     - met
+     - function
+   * - THD at gain 8, 10 kHz, 2 Vpp (thd_g8)
+     - at most -70 dBc
+     - from the final run
+     - from the final run
+     - extracted core
+     - met
+     - thd
+   * - THD at gain 8 at the fitted worst point (thd_g8_worst)
+     - at most -70 dBc
+     - from the final run
+     - from the final run
+     - extracted core
+     - met
+     - worstcase
+   * - THD at gain 1, 10 kHz, 2 Vpp, stretch (thd_g1)
+     - at most -80 dBc
+     - -100.58 dBc
+     - tt
+     - extracted core
+     - met
+     - thd
+   * - Gain error at gain 16 before trim, 3 sigma of 30 samples (gain_error_g16)
+     - within 1.5 %
+     - from the final run
+     - from the final run
+     - extracted core
+     - met
+     - dc
+   * - Input-referred offset before trim, 3 sigma of 30 samples (offset)
+     - within 10 mV
+     - from the final run
+     - from the final run
+     - extracted core
+     - met
+     - dc
+   * - Settling of a 2 V output step to 0.1 %, gain 8 (settling_g8)
+     - at most 1.5 us
+     - from the final run
+     - from the final run
+     - extracted core
+     - met
+     - settle
+   * - Differential phase margin at gain 1 (phase_margin_g1)
+     - at least 55 deg
+     - from the final run
+     - from the final run
+     - extracted core
+     - met
+     - loop
+   * - Common-mode phase margin at gain 1 (cm_phase_margin)
+     - at least 45 deg
+     - from the final run
+     - from the final run
+     - extracted core
+     - met
+     - loop
+   * - Start-up after a supply ramp (startup)
+     - at most 20 us
+     - from the final run
+     - from the final run
+     - extracted core
+     - met
+     - startup
+   * - Quiescent supply current (supply_current)
+     - at most 1.2 mA
+     - from the final run
+     - tt
+     - extracted core
+     - met
+     - startup
+   * - Input-referred noise at gain 16, 10 kHz, stretch (noise_g16)
+     - at most 25 nV/rtHz
+     - 33.21 nV/rtHz
+     - fast
+     - extracted core
+     - missed
+     - noise
+   * - Model THD at gain 8 against the transistors (model_thd_g8)
+     - within 3 dB
+     - not built
+     - tt
+     - model
+     - open
+     - model
+   * - Failures of the gain logic benches (logic_bench)
+     - none
+     - not built
+     - tt
+     - gate-level logic
+     - open
+     - logic
+   * - Setup slack of the routed logic, slow and fast (logic_setup_slack)
+     - at least 0 ns
+     - not built
+     - tt
+     - routed logic
+     - open
+     - flow
+   * - Hold slack of the routed logic, slow and fast (logic_hold_slack)
+     - at least 0 ns
+     - not built
+     - tt
+     - routed logic
+     - open
+     - flow
+   * - Routing and design-rule violations of the logic (logic_violations)
+     - none
+     - not built
+     - tt
+     - routed logic
+     - open
+     - flow
+
+Note that signoff's notes on the rows say "on the schematic", while the cell netlist that signoff writes for each run of these benches holds pga_ota and pga_cmfb as extracted by Magic. The project's own rows of signoff/pga.toml (phase margin at every gain code, loop gain at gain 16, start-up from the zero-current state, recovery from latched outputs, closed taps through supply orders and gain changes, output common mode under mismatch, and the OTA's saturation margins on its schematic) all passed in the same run.
+
+5 Typical performance curves
+============================
+
+Every curve below is simulated at tt (3.3 V, 27 C) on the extracted core, as signoff simulates it, by ``make plots``. That target runs tools/datasheet_plots.py, which runs each plot testbench with the command given under its figure and reads the vectors that the testbench writes into its run folder under build/plots. The figures quoted in this section come from that run.
+
+.. figure:: pga_closed_loop.png
+
+   Closed-loop gain at every gain code, read at the input pins. The -3 dB bandwidth is 13.2 MHz at gain 1 and 1.11 MHz at gain 16. Run: ``signoff sim sweeps/plots.toml closed_loop --corner tt --out build/plots/closed_loop``.
+
+.. figure:: pga_loop_gain.png
+
+   Differential loop gain T and its phase at gains 1 and 16, by double injection at the OTA outputs as in the loop bench. The phase margin is 70.9 deg at 8.91 MHz (gain 1) and 88.9 deg at 1.11 MHz (gain 16). The loop bench gives the same 70.92 deg at tt and 27 C. Run: ``signoff sim sweeps/plots.toml loop_gain --corner tt --out build/plots/loop_gain``.
+
+.. figure:: pga_step_g8.png
+
+   Rising 2 V differential output step at gain 8 into the load, with the 0.1 % band (2 mV) about the final value. The output stays in the band from 0.521 us after the input edge, as the settle bench's 0.52 us at tt and 27 C. Run: ``signoff sim sweeps/plots.toml step --corner tt --out build/plots/step``.
+
+.. figure:: pga_spectrum_g8.png
+
+   Output spectrum at gain 8 for 2 Vpp at 10 kHz, with the thd bench's stimulus and record, analysed as by the THD measure (two coherent periods, no window). THD is -89.84 dBc, set by HD3. Run: ``signoff sim sweeps/plots.toml thd --corner tt --at gain=8 --out build/plots/thd``.
+
+.. figure:: pga_noise_g16.png
+
+   Input-referred noise density at gain 16 from 10 Hz to 10 MHz, with the noise bench's source. It is 30.7 nV/rtHz at 10 kHz, as in the noise bench at tt. Flicker noise sets the density below about 30 kHz, and the white floor is 18.1 nV/rtHz near 1.6 MHz. Run: ``signoff sim sweeps/plots.toml noise_density --corner tt --at gain=16 --out build/plots/noise_density``.
+
+THD against output amplitude from 0.1 to 2.4 Vpp at each gain (pga_thd_amplitude.png) is read from the behavioural model's record doc/records/model_thd_amplitude.txt by ``python3 tools/datasheet_plots.py``. That record is not written yet, so the figure is not made, and ``make plots`` stops with a message naming the missing record.
+
+6 Design-specific corners
+=========================
+
+THD, gain error and offset are budgeted on corners of this design, found by the package variation/ (``python3 -m variation.worstcase``), which runs as the worstcase bench at tt, slow and fast. Its candidates are the difference of each matched pair that moves offset or gain, the common part of the class-AB and output pairs, the unpaired devices of the bias core and of the class-AB replicas, and the string parts before and after the gain-16 tap. Each is moved by one sigma with ngspice's alter. Six variables are kept, a quadratic surface in supply, temperature and those variables is fitted from 62 points, and each figure's worst point in the supply and temperature box and the 3-sigma ball is simulated again on the transistors.
+
+The screen of every candidate (``make screen``, doc/records/screen.txt) ran 95 simulations a corner over 94 candidates at tt, slow and fast, and kept the same six variables at each corner. They are listed below with their change per sigma at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Variable
+     - THD (dB)
+     - Gain error (%)
+     - Offset (mV)
+   * - ota_input_delvto
+     - +0.0016
+     - -0.00001
+     - +1.2761
+   * - ota_sink_delvto
+     - +0.0007
+     - -0.00000
+     - -0.8216
+   * - ota_mdn1_delvto
+     - -0.6614
+     - +0.00090
+     - +0.0000
+   * - bias_m1_delvto
+     - -0.5715
+     - +0.00036
+     - +0.0000
+   * - p_input_rsh
+     - -0.0074
+     - -0.06243
+     - -0.0003
+   * - n_input_rsh
+     - -0.0074
+     - -0.06243
+     - +0.0003
+
+THD moves with what both halves share (the class-AB replica MDN1 and device M1 of the bias core) rather than with the differences of matched pairs. The kept variables leave out 27.1 % of the linear THD variance at tt, 31.4 % at slow and 26.3 % at fast, and the seeded samples of the worstcase bench cover the rest. The search's worst point is worse than its nominal point at every corner, as in the table below (worstcase bench of the CI run of commit c999083).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Nominal THD
+     - THD at the worst point
+     - spread_ratio_thd (at least 0.6)
+   * - tt
+     - -89.84 dBc
+     - -84.91 dBc
+     - 0.95
+   * - slow
+     - -83.49 dBc
+     - -81.08 dBc
+     - 0.85
+   * - fast
+     - -98.53 dBc
+     - -89.22 dBc
+     - 1.06
+
+The shortest benches were also run at the crossings of the ranges (``make crossings``, doc/records/crossings.txt), where process, supply, temperature and passives cross where the sign-off corners keep them apart. Every row held there. The worst THD at gain 8 was -83.49 dBc at ss, 3.0 V and -40 C, the least phase margin 65.9 deg and the least common-mode margin 64.1 deg at ff, 3.0 V and 85 C with passives bcs, and each output device kept at least 56.4 uA over a THD period. The 300-sample offset run (``make offset300``, doc/records/offset_300.txt) at tt gave an offset of -5.07 mV at 3 sigma (gain 1), a gain error of -0.32 % at 3 sigma (gain 16) and an output common mode of -29.9 mV at 3 sigma.
+
+7 Layout
+========
+
+pga_ota and pga_cmfb are drawn by one Magic Tcl script each (layout/pga_ota.tcl and layout/pga_cmfb.tcl), which ``make layout`` runs in batch to write build/gds/CELL.gds. Each drawn cell passes DRC and LVS against its schematic in its own configuration (signoff/pga_ota.toml and signoff/pga_cmfb.toml), and every bench of the amplifier simulates its C-only extraction. The two cells are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 24 62
+
+   * - Cell
+     - Size
+     - Matching
+   * - pga_ota
+     - 168 um by 103.7 um (17,428 um2)
+     - Input pair as a cross-quad of two rows of ten fingers with end dummies. Folding sources, sinks with their degeneration, cascodes, class-AB devices, output stages, nulling resistors and Miller capacitors mirrored about the cell's axis.
+   * - pga_cmfb
+     - 10,691 um2
+     - Sense and reference resistors interleaved in one row (c a b d d b a c) with end dummies, error pair mirrored about the centre line, diode loads and tail mirror interdigitated with dummies.
+
+The project's own measure of the kit's latch-up rule (LU.b, 20 um) gives at most 3.54 um from N+ to a substrate tie in pga_ota and 7.70 um in pga_cmfb (``make rules`` in the latest CI run).
+
+.. figure:: pga_ota_layout.png
+
+   pga_ota, wells, diffusion, poly, salicide block and routing. Run: ``make plots`` (tools/layout_png.py on build/gds/pga_ota.gds).
+
+.. figure:: pga_cmfb_layout.png
+
+   pga_cmfb, same layers. Run: ``make plots`` (tools/layout_png.py on build/gds/pga_cmfb.gds).
+
+8 Open items
+============
+
+The items below are not met yet and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - State
+   * - Behavioural model (model_thd_g8)
+     - The Verilog-A model and its bench are not built, so no figure of this datasheet comes from the model and the THD-against-amplitude curve is not made.
+   * - Gain logic benches and flow (logic_bench, logic_setup_slack, logic_hold_slack, logic_violations)
+     - The self-checking and reset benches of pga_ctrl and its OpenROAD flow are not built.
+   * - Planted faults
+     - No planted logic fault and no circuit fault that moves a model figure yet.
+   * - Noise at gain 16 (stretch)
+     - 33.2 nV/rtHz at fast against 25 nV/rtHz. One sizing attempt gave 31.6 nV/rtHz and cut the common-mode margin to 54.5 deg. The input pair needs new compensation.
+   * - THD mismatch samples in ``signoff sim``
+     - ``signoff sim`` runs mismatch samples of the thd bench without the gain of the rows, so the worstcase bench's 16 seeded samples stand in for a THD mismatch run.
+   * - Gain-error trim
+     - The trim and its production procedure are later work.
+   * - Datasheet
+     - This draft. The results of section 4 and the THD-against-amplitude curve are still to be filled in.
