@@ -307,7 +307,7 @@ Each row below is a row of the specification with its limit. The status and the 
      - open
      - flow
 
-Note that signoff's notes on the rows say "on the schematic", while the cell netlist that signoff writes for each run of these benches holds pga_ota and pga_cmfb as extracted by Magic. The project's own rows of signoff/pga.toml (phase margin at every gain code, loop gain at gain 16, start-up from the zero-current state, recovery from latched outputs, closed taps through supply orders and gain changes, output common mode under mismatch, and the OTA's saturation margins on its schematic) all passed in the same run.
+Note that signoff's notes on these rows say "on the schematic", because pga_bias, pga_rnet and pga_lvlshift are listed cells without a layout. pga_ota and pga_cmfb are simulated from their extraction in the same runs. The project's own rows of signoff/pga.toml (phase margin at every gain code, loop gain at gain 16, start-up from the zero-current state, recovery from latched outputs, closed taps through supply orders and gain changes, output common mode under mismatch, and the OTA's saturation margins on its schematic) all passed in the same run.
 
 5 Typical performance curves
 ============================
