@@ -334,7 +334,9 @@ Every curve below is simulated at tt (3.3 V, 27 C) on the extracted core, as sig
 
    Input-referred noise density at gain 16 from 10 Hz to 10 MHz, with the noise bench's source. It is 30.7 nV/rtHz at 10 kHz, as in the noise bench at tt. Flicker noise sets the density below about 30 kHz, and the white floor is 18.1 nV/rtHz near 1.6 MHz. Run: ``signoff sim sweeps/plots.toml noise_density --corner tt --at gain=16 --out build/plots/noise_density``.
 
-THD against output amplitude from 0.1 to 2.4 Vpp at each gain (pga_thd_amplitude.png) is read from the behavioural model's record doc/records/model_thd_amplitude.txt by ``python3 tools/datasheet_plots.py``. That record is not written yet, so the figure is not made, and ``make plots`` stops with a message naming the missing record.
+.. figure:: pga_thd_amplitude.png
+
+   THD at 10 kHz against differential output amplitude from 0.1 to 2.4 Vpp at every gain, from the behavioural model with the parameters that the model bench extracted at tt. At 2 Vpp it is -102.13, -98.62, -94.21, -89.15 and -83.73 dBc at gains 1 to 16. The model has no slew limit and no clipping at the rails. Run: ``make model-thd`` (record doc/records/model_thd.txt), plotted by ``make plots``.
 
 6 Design-specific corners
 =========================

@@ -97,7 +97,7 @@ def setup_for(corner, folder):
 
 
 def describe(corner, parameters, source):
-    print(f"# model parameters from {source}, extracted by the model bench at "
+    print(f"# model parameters from {source}, extracted by the model bench at corner "
           f"{corner['corner']} ({corner['vdd']:g} V, {corner['temp']:g} C)")
     for key in PARAMETER_KEYS:
         print(f"# {key} = {parameters[key]:.6g}")

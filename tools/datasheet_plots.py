@@ -22,7 +22,7 @@ sys.path.insert(0, str(ROOT))
 from variation import spectrum  # noqa: E402
 
 CORNER       = "tt"
-THD_RECORD   = "doc/records/model_thd_amplitude.txt"
+THD_RECORD   = "doc/records/model_thd.txt"
 GAINS        = (1, 2, 4, 8, 16)
 THD_VPP_SPAN = (0.1, 2.4)
 SETTLE_BAND  = 2e-3
