@@ -2,8 +2,6 @@
 SG13G2 programmable-gain amplifier (pga_top)
 ==============================================
 
-Datasheet, first draft. The results of section 4 are filled in from the final sign-off run.
-
 1 Description
 =============
 
@@ -160,7 +158,7 @@ The source resistance adds to the input part of the string, so it lowers the gai
 4 Electrical characteristics
 ============================
 
-Each row below is a row of the specification with its limit. The status and the two figures given come from the latest full sign-off run in CI (`.ci/run`, which runs ``signoff run signoff/pga.toml``), whose log prints the failed rows and the stretch rows' figures but not the figures of the rows that passed. Those cells read "from the final run" and are filled in from the final CI run. "Extracted core" means that pga_ota and pga_cmfb are simulated from their C-only extraction inside the schematic netlists of the other cells.
+Each row below is a row of the specification with its limit, and its result is the worst over the tt, slow and fast corners (and over the mismatch samples where the row has them). Every figure comes from one run of ``.ci/run`` on a clean clone of commit c09f178, which ran ``signoff run signoff/pga.toml`` and ended SIGNOFF PASS. The last column names the bench. "Extracted core" means that pga_ota and pga_cmfb are simulated from their C-only extraction inside the schematic netlists of the other cells.
 
 .. list-table::
    :header-rows: 1
@@ -175,36 +173,36 @@ Each row below is a row of the specification with its limit. The status and the 
      - Run (bench)
    * - Gain error, gains 1 to 16, typical (function_typical)
      - at most 1.5 %
-     - from the final run
+     - 0.023 %
      - tt
      - extracted core
      - met
      - function
    * - Gain error, gains 1 to 16 (function_corners)
      - at most 1.5 %
-     - from the final run
-     - from the final run
+     - 0.037 %
+     - fast
      - extracted core
      - met
      - function
    * - Output common mode from VDD/2, gains 1 to 16 (output_cm)
      - at most 50 mV
-     - from the final run
-     - from the final run
+     - 4.37 mV
+     - fast
      - extracted core
      - met
      - function
    * - THD at gain 8, 10 kHz, 2 Vpp (thd_g8)
      - at most -70 dBc
-     - from the final run
-     - from the final run
+     - -83.49 dBc
+     - slow
      - extracted core
      - met
      - thd
-   * - THD at gain 8 at the fitted worst point (thd_g8_worst)
+   * - THD at gain 8 at the worst point of the search (thd_g8_worst)
      - at most -70 dBc
-     - from the final run
-     - from the final run
+     - -81.08 dBc
+     - slow
      - extracted core
      - met
      - worstcase
@@ -217,97 +215,183 @@ Each row below is a row of the specification with its limit. The status and the 
      - thd
    * - Gain error at gain 16 before trim, 3 sigma of 30 samples (gain_error_g16)
      - within 1.5 %
-     - from the final run
-     - from the final run
+     - -0.333 %
+     - fast
      - extracted core
      - met
      - dc
    * - Input-referred offset before trim, 3 sigma of 30 samples (offset)
      - within 10 mV
-     - from the final run
-     - from the final run
+     - -5.98 mV
+     - tt, gain 1
      - extracted core
      - met
      - dc
    * - Settling of a 2 V output step to 0.1 %, gain 8 (settling_g8)
      - at most 1.5 us
-     - from the final run
-     - from the final run
+     - 0.661 us
+     - slow, 85 C
      - extracted core
      - met
      - settle
    * - Differential phase margin at gain 1 (phase_margin_g1)
      - at least 55 deg
-     - from the final run
-     - from the final run
+     - 66.1 deg
+     - fast, 85 C
      - extracted core
      - met
      - loop
    * - Common-mode phase margin at gain 1 (cm_phase_margin)
      - at least 45 deg
-     - from the final run
-     - from the final run
+     - 64.5 deg
+     - fast, 85 C
      - extracted core
      - met
      - loop
    * - Start-up after a supply ramp (startup)
      - at most 20 us
-     - from the final run
-     - from the final run
+     - 1.20 us
+     - slow
      - extracted core
      - met
      - startup
    * - Quiescent supply current (supply_current)
      - at most 1.2 mA
-     - from the final run
+     - 0.476 mA
      - tt
      - extracted core
      - met
      - startup
    * - Input-referred noise at gain 16, 10 kHz, stretch (noise_g16)
      - at most 25 nV/rtHz
-     - 33.21 nV/rtHz
+     - 33.2 nV/rtHz
      - fast
      - extracted core
      - missed
      - noise
    * - Model THD at gain 8 against the transistors (model_thd_g8)
      - within 3 dB
-     - not built
+     - 0.69 dB
      - tt
+     - model against extracted core
+     - met
      - model
-     - open
-     - model
-   * - Failures of the gain logic benches (logic_bench)
+   * - Failures of the gain logic testbenches (logic_bench)
      - none
-     - not built
-     - tt
-     - gate-level logic
-     - open
+     - 0
+     -
+     - RTL and gate netlist
+     - met
      - logic
    * - Setup slack of the routed logic, slow and fast (logic_setup_slack)
      - at least 0 ns
-     - not built
-     - tt
+     - 11.35 ns
+     - slow
      - routed logic
-     - open
+     - met
      - flow
    * - Hold slack of the routed logic, slow and fast (logic_hold_slack)
      - at least 0 ns
-     - not built
-     - tt
+     - 8.11 ns
+     - fast
      - routed logic
-     - open
+     - met
      - flow
    * - Routing and design-rule violations of the logic (logic_violations)
      - none
-     - not built
-     - tt
+     - 0
+     -
      - routed logic
-     - open
+     - met
      - flow
 
-Note that signoff's notes on these rows say "on the schematic", because pga_bias, pga_rnet and pga_lvlshift are listed cells without a layout. pga_ota and pga_cmfb are simulated from their extraction in the same runs. The project's own rows of signoff/pga.toml (phase margin at every gain code, loop gain at gain 16, start-up from the zero-current state, recovery from latched outputs, closed taps through supply orders and gain changes, output common mode under mismatch, and the OTA's saturation margins on its schematic) all passed in the same run.
+The project's own rows of signoff/pga.toml passed in the same run. They are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 14 16 14
+
+   * - Row
+     - Limit
+     - Result
+     - Worst at
+     - From
+   * - Phase margin, every gain code (phase_margin_all_gains)
+     - at least 55 deg
+     - 66.1 deg
+     - fast, 85 C
+     - extracted core
+   * - Common-mode phase margin, every gain code (cm_phase_margin_all_gains)
+     - at least 45 deg
+     - 64.5 deg
+     - fast, 85 C
+     - extracted core
+   * - Loop gain at gain 16, low frequency (loop_gain_g16_lf)
+     - at least 50.4 dB
+     - 68.6 dB
+     - fast, 85 C
+     - extracted core
+   * - Least Vds - Vdsat of the OTA at rest (ota_saturation_rest)
+     - at least 50 mV
+     - 60.2 mV
+     - slow, 3.0 V
+     - schematic OTA
+   * - Least Vds - Vdsat of the OTA at the output peaks (ota_saturation_peak)
+     - at least 50 mV
+     - 59.9 mV
+     - fast, 3.6 V
+     - schematic OTA
+   * - Output common mode, 3 sigma of 30 samples (output_cm_mismatch)
+     - within 50 mV
+     - -32.2 mV
+     - tt
+     - extracted core
+   * - Start-up from the zero-current state (startup_static)
+     - at most 20 us
+     - 0.24 us
+     - slow, 3.0 V
+     - extracted core
+   * - Recovery from outputs latched at VDD (cm_recover)
+     - at most 50 mV
+     - 4.15 mV
+     - fast
+     - extracted core
+   * - Closed taps through supply orders, gain changes and tap handover
+     - at least 1, one at the end
+     - 1
+     - every case
+     - extracted core
+   * - OTA gain-bandwidth with its load, from the model bench (model_gbw)
+     - at least 14 MHz
+     - 15.7 MHz
+     - slow
+     - extracted core
+
+Note that signoff's notes on these rows say "on the schematic", because pga_bias, pga_rnet and pga_lvlshift are listed cells without a layout. pga_ota and pga_cmfb are simulated from their extraction in the same runs.
+
+The model bench extracts the behavioural model's parameters from transistor runs at each corner. Its figures at tt in the same run are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Transistors
+     - Model
+   * - THD at gain 8, 10 kHz, 2 Vpp
+     - -89.84 dBc
+     - -89.15 dBc
+   * - Noise at gain 16, 10 kHz
+     - 30.66 nV/rtHz
+     - 30.49 nV/rtHz
+   * - OTA DC gain with its load
+     - 97.27 dB (97.19 dB from the DC sweep)
+     -
+   * - OTA gain-bandwidth and second pole
+     - 18.51 MHz, 42.96 MHz
+     -
+
+The routed gain decoder (flow bench, same run) has 131 um2 of cells, 11.35 ns of setup slack at slow, 8.11 ns of hold slack at fast and no routing, antenna or electrical violation. The routed block is not part of the IP's SPICE view, which simulates the same gate netlist at transistor level.
 
 5 Typical performance curves
 ============================
@@ -378,7 +462,7 @@ The screen of every candidate (``make screen``, doc/records/screen.txt) ran 95 s
      - -0.06243
      - +0.0003
 
-THD moves with what both halves share (the class-AB replica MDN1 and device M1 of the bias core) rather than with the differences of matched pairs. The kept variables leave out 27.1 % of the linear THD variance at tt, 31.4 % at slow and 26.3 % at fast, and the seeded samples of the worstcase bench cover the rest. The search's worst point is worse than its nominal point at every corner, as in the table below (worstcase bench of the CI run of commit c999083).
+THD moves with what both halves share (the class-AB replica MDN1 and device M1 of the bias core) rather than with the differences of matched pairs. The kept variables leave out 27.1 % of the linear THD variance at tt, 31.4 % at slow and 26.3 % at fast, and the seeded samples of the worstcase bench cover the rest. The search's worst point is worse than its nominal point at every corner, as in the table below (worstcase bench of the ``.ci/run`` of commit c09f178).
 
 .. list-table::
    :header-rows: 1
@@ -422,7 +506,7 @@ pga_ota and pga_cmfb are drawn by one Magic Tcl script each (layout/pga_ota.tcl 
      - 10,691 um2
      - Sense and reference resistors interleaved in one row (c a b d d b a c) with end dummies, error pair mirrored about the centre line, diode loads and tail mirror interdigitated with dummies.
 
-The project's own measure of the kit's latch-up rule (LU.b, 20 um) gives at most 3.54 um from N+ to a substrate tie in pga_ota and 7.70 um in pga_cmfb (``make rules`` in the latest CI run).
+The project's own measure of the kit's latch-up rule (LU.b, 20 um) gives at most 3.54 um from N+ to a substrate tie in pga_ota and 7.70 um in pga_cmfb (``make rules`` in the ``.ci/run`` of commit c09f178).
 
 .. figure:: pga_ota_layout.png
 
@@ -435,7 +519,7 @@ The project's own measure of the kit's latch-up rule (LU.b, 20 um) gives at most
 8 Open items
 ============
 
-The items below are not met yet and stand in signoff/pending.
+The items below are not met or not built, and stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -443,17 +527,9 @@ The items below are not met yet and stand in signoff/pending.
 
    * - Item
      - State
-   * - Behavioural model (model_thd_g8)
-     - The Verilog-A model and its bench are not built, so no figure of this datasheet comes from the model and the THD-against-amplitude curve is not made.
-   * - Gain logic benches and flow (logic_bench, logic_setup_slack, logic_hold_slack, logic_violations)
-     - The self-checking and reset benches of pga_ctrl and its OpenROAD flow are not built.
-   * - Planted faults
-     - No planted logic fault and no circuit fault that moves a model figure yet.
    * - Noise at gain 16 (stretch)
-     - 33.2 nV/rtHz at fast against 25 nV/rtHz. One sizing attempt gave 31.6 nV/rtHz and cut the common-mode margin to 54.5 deg. The input pair needs new compensation.
+     - 33.2 nV/rtHz at fast against 25 nV/rtHz (noise bench). One sizing attempt of the sinks gave 31.6 nV/rtHz and cut the common-mode margin to 54.5 deg. The input pair needs new compensation. The stretch row gates nothing.
    * - THD mismatch samples in ``signoff sim``
-     - ``signoff sim`` runs mismatch samples of the thd bench without the gain of the rows, so the worstcase bench's 16 seeded samples stand in for a THD mismatch run.
+     - ``signoff sim`` runs mismatch samples of the thd bench without the gain of the rows, so every sample stops on an undefined parameter. The worstcase bench's 16 seeded samples of the kit's statistical sections stand in for a THD mismatch run.
    * - Gain-error trim
      - The trim and its production procedure are later work.
-   * - Datasheet
-     - This draft. The results of section 4 and the THD-against-amplitude curve are still to be filled in.

@@ -39,8 +39,8 @@ The plan was read by reviewers who had no part in it, each of whom worked concre
      - An undriven gain code makes the selects unknown, so a reset test from unknown inputs can't pass.
      - high
      - The reset test drives the pins from unknown to each code and fails on any unknown output once they are driven.
-     - logic bench in Icarus.
-     - not built (pending)
+     - logic bench in Icarus (benches/pga_ctrl_reset_tb.sv on the RTL and the gates), and the fault ``high_codes_gain16``.
+     - run in sign-off, fault caught
    * - R5
      - The worst-case search needed about 85 CPU minutes a corner.
      - high
@@ -69,8 +69,8 @@ The plan was read by reviewers who had no part in it, each of whom worked concre
      - A clock-less decoder gives the flow no timed path, so the slack rows pass on infinite slack.
      - medium
      - A 20 ns virtual clock with input and output delays, and a flow script that fails with no timed endpoint.
-     - flow bench.
-     - not built (pending)
+     - flow bench: flow/run.sh fails when an output has no timed path (every select is timed at slow and fast).
+     - run in sign-off
    * - R10
      - At gain 16 a 50 Ohm source lowers the gain by 2.3 %.
      - medium

@@ -33,7 +33,7 @@ The signal polarity is outp - outn = G (inp - inn). The blocks are listed below.
 
 ## 2 Results
 
-Every figure below is the worst over the tt, slow and fast corners (and the mismatch samples where the row has them) from one run of `.ci/run` on a clean clone of commit c999083, which ran `signoff run` on signoff/pga.toml, signoff/pga_ota.toml and signoff/pga_cmfb.toml. The model rows are the exception. They come from `signoff sim signoff/pga.toml model --corner tt` and `--corner slow,fast` on the model's own commit, and no whole run has been made since. "Extracted core" means that pga_ota and pga_cmfb were simulated from their C-only extraction inside the schematic netlists of the other cells.
+Every figure below is the worst over the tt, slow and fast corners (and the mismatch samples where the row has them) from one run of `.ci/run` on a clean clone of commit c09f178, which ran `signoff run` on signoff/pga.toml, signoff/pga_ota.toml and signoff/pga_cmfb.toml, each ending SIGNOFF PASS, in 25.8 minutes. "Extracted core" means that pga_ota and pga_cmfb were simulated from their C-only extraction inside the schematic netlists of the other cells. The datasheet, doc/datasheet.rst, gives the same figures with their benches.
 
 | Row | Limit | Result | Worst at | From | Status |
 |---|---|---|---|---|---|
@@ -52,9 +52,9 @@ Every figure below is the worst over the tt, slow and fast corners (and the mism
 | Output common mode from VDD/2 | at most 50 mV | 4.37 mV | fast | extracted core | met |
 | Noise at gain 16, 10 kHz (stretch) | at most 25 nV/rtHz | 33.2 nV/rtHz | fast | extracted core | missed |
 | Model THD against transistors, gain 8 | within 3 dB | 0.69 dB | tt | model against extracted core | met |
-| Gain logic benches and flow | no failure, no negative slack | 0 failures, 8.11 ns least slack, 0 violations | fast (hold) | routed gates | met |
-
-The gain-logic row is not from that run. It comes from the logic and flow benches run alone (section 8).
+| Gain logic testbenches, RTL and gates | no failure | 0 | | logic bench | met |
+| Setup and hold slack of the routed logic | at least 0 ns | 11.35 ns (slow), 8.11 ns (fast) | | flow bench | met |
+| Routing and rule violations of the routed logic | none | 0 | | flow bench | met |
 
 The project's own rows hold in the same run. They are listed below.
 
@@ -158,11 +158,11 @@ The transistor run at 2 Vpp takes no part in the fit, so the comparison can fail
 | Noise at gain 16 and 10 kHz, model | 30.49 nV/rtHz | 26.90 nV/rtHz | 33.10 nV/rtHz |
 | Gain-bandwidth (row at least 14 MHz) | 18.51 MHz | 15.70 MHz | 23.22 MHz |
 
-The tt column comes from `make model-parameters`, which runs `signoff sim signoff/pga.toml model --corner tt` and writes the parameters to model/parameters_tt.txt. The other columns come from `signoff sim signoff/pga.toml model --corner slow,fast`. The model gives -102.13 dBc at gain 1 and 2 Vpp against -100.58 dBc from the thd bench at tt.
+The tt column comes from `make model-parameters`, which runs `signoff sim signoff/pga.toml model --corner tt` and writes the parameters to model/parameters_tt.txt. The other columns come from `signoff sim signoff/pga.toml model --corner slow,fast`. The model bench of the `.ci/run` of commit c09f178 gave the same figures at all three corners. The model gives -102.13 dBc at gain 1 and 2 Vpp against -100.58 dBc from the thd bench at tt.
 
 The records of the model use the tt parameters of model/parameters_tt.txt. `make model-thd` writes doc/records/model_thd.txt, THD against output amplitude from 0.1 to 2.4 Vpp at each gain. `make model-spectrum` writes doc/records/model_spectrum.txt, the harmonics of 64 periods at gain 8 and 2 Vpp. The model's THD at 2 Vpp is -102.13, -98.62, -94.21, -89.15 and -83.73 dBc at gains 1 to 16, and -80.69 dBc at gain 16 and 2.4 Vpp. The model has no slew limit, no supply current and no clipping at the rails, so its records hold only where the transistors stay linear.
 
-A planted fault checks that the model's figures follow the circuit. tests/faults/ota_bias_half.patch draws the OTA's bias sink M5 in pga_bias (a schematic cell, so the fault reaches every simulation) at half the width of M1. The OTA then runs on half its current, and the gain-bandwidth extracted at tt falls from 18.51 to 10.53 MHz against the row's 14 MHz (`signoff sim signoff/pga.toml model --corner tt` on a patched clone). The row's limit is the budget's worst-case gain-bandwidth, which gives 34 dB of loop gain at gain 8 and 30 kHz.
+A planted fault checks that the model's figures follow the circuit. tests/faults/ota_bias_half.patch draws the OTA's bias sink M5 in pga_bias (a schematic cell, so the fault reaches every simulation) at half the width of M1. The OTA then runs on half its current, and the gain-bandwidth extracted at tt falls from 18.51 to 10.53 MHz against the row's 14 MHz (`signoff sim signoff/pga.toml model --corner tt` on a patched clone). The row's limit is the budget's worst-case gain-bandwidth, which gives 34 dB of loop gain at gain 8 and 30 kHz. In the `.ci/run` of commit c09f178 signoff's own replay of the fault gave 9.01 to 13.31 MHz over the three corners, so row model_gbw caught it.
 
 ## 8 Gain logic
 
@@ -172,7 +172,7 @@ The logic bench (`make logic`) runs two testbenches under Icarus, each on the RT
 
 The flow runs the platform ihp-sg13g2 at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. The SDC has a 20 ns virtual clock, 4 ns input and output delays on every port, and a 5 % derate (0.95 early, 1.05 late). The die is 100 um square with a 65 um core, because the stock power grid needs room for its TopMetal1 and TopMetal2 straps. The flow adds a buffer at each of the eight ports, so the routed block has 17 cells against the nine that the analog benches simulate.
 
-The figures of the routed decoder are listed below. They come from `signoff sim signoff/pga.toml logic --out build/sim_logic` and `signoff sim signoff/pga.toml flow --out build/sim_flow` on a clean clone of commit 5411fed.
+The figures of the routed decoder are listed below. They come from `signoff sim signoff/pga.toml logic --out build/sim_logic` and `signoff sim signoff/pga.toml flow --out build/sim_flow` on a clean clone of commit 5411fed, and the logic and flow benches of the `.ci/run` of commit c09f178 gave the same.
 
 | Figure | Value | Corner |
 |---|---|---|
