@@ -13,13 +13,12 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
 from variation import noise, runner, spectrum
+from variation.worstcase import BenchError, environment
 
 from . import decks, fit
 
 ROOT          = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OSDI          = os.path.join(ROOT, "build", "model", "pga.osdi")
-ENVIRONMENT   = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_VDD_CORE",
-                 "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
 GAIN          = 8
 NOISE_GAIN    = 16
 OUTPUT_VPP    = 2.0
@@ -29,10 +28,6 @@ WORKERS       = 2
 RUN_TIMEOUT_S = 600
 VPP_TOLERANCE = 0.01
 VALUE         = re.compile(r"^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
-
-
-class BenchError(Exception):
-    pass
 
 
 @dataclass
@@ -47,26 +42,6 @@ class Setup:
     top: str = os.path.join(ROOT, "spice", "pga_top.spice")
     logic: str = os.path.join(ROOT, "build", "netlist", "pga_ctrl.spice")
     includes: list = field(default_factory=list)
-
-
-# ------------------------------------------------------------------------------
-# Inputs
-# ------------------------------------------------------------------------------
-
-def environment():
-    missing = [name for name in ENVIRONMENT if not os.environ.get(name, "").strip()]
-    if missing:
-        raise BenchError(f"environment lacks {', '.join(missing)}")
-    settings = {name: os.environ[name].strip() for name in ENVIRONMENT}
-    for name in ("SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_VDD_CORE"):
-        try:
-            settings[name] = float(settings[name])
-        except ValueError:
-            raise BenchError(f"{name} is '{settings[name]}', not a number")
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not os.path.isfile(settings[name]) or os.path.getsize(settings[name]) == 0:
-            raise BenchError(f"{name} {settings[name]} is missing or empty")
-    return settings
 
 
 # ------------------------------------------------------------------------------
