@@ -13,6 +13,15 @@ MODEL_OPTIONS = "method=gear reltol=1e-7 abstol=1e-15 vntol=1e-12"
 # The thd bench's record: two coherent periods after 19 us of settling
 TRAN         = "tran 20n 220u 19u 20n"
 
+# Input-referred density at 10 kHz, read from the spectrum in front of the
+# integrated plot, because meas does not work on noise plots
+NOISE_AT_10K = (
+    "setplot previous",
+    "let at_10k = abs(frequency - 10k) eq vecmin(abs(frequency - 10k))",
+    "let noise_nv = 1e9 * vecmax(at_10k * inoise_spectrum)",
+    "print noise_nv",
+)
+
 
 def code_of(gain):
     codes = {1: 0, 2: 1, 4: 2, 8: 3, 16: 4}
@@ -164,10 +173,7 @@ def transistor_extract(setup, gain, noise_gain):
         *[f"alter vgain{bit} dc = {core * ((code_of(noise_gain) >> bit) & 1):.6g}"
           for bit in range(3)],
         "noise v(outp,outn) vinp dec 10 1k 100k",
-        "setplot previous",
-        "let at_10k = abs(frequency - 10k) eq vecmin(abs(frequency - 10k))",
-        "let noise_nv = 1e9 * vecmax(at_10k * inoise_spectrum)",
-        "print noise_nv",
+        *NOISE_AT_10K,
         "echo run_complete",
         ".endc",
         ".end",
@@ -234,10 +240,7 @@ def model_noise(setup, parameters, gain):
         f"pre_osdi {setup.osdi}",
         "set num_threads=1",
         "noise v(outp,outn) vsrcp dec 10 1k 100k",
-        "setplot previous",
-        "let at_10k = abs(frequency - 10k) eq vecmin(abs(frequency - 10k))",
-        "let noise_nv = 1e9 * vecmax(at_10k * inoise_spectrum)",
-        "print noise_nv",
+        *NOISE_AT_10K,
         "echo run_complete",
         ".endc",
         ".end",

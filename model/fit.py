@@ -6,7 +6,7 @@ import math
 
 import numpy as np
 
-from variation import noise
+from variation import noise, spectrum
 
 AMPLIFIER_BLOCKS  = ("ota", "cmfb", "bias")
 LOW_LIMIT_HZ      = 2.0
@@ -25,36 +25,14 @@ class FitError(Exception):
 # ------------------------------------------------------------------------------
 
 def read_columns(path, count):
-    """Rows of `count` numbers from a wrdata record, as an array of columns.
-
-    wrdata writes a scale column before each vector, so a record of n vectors
-    has 2 n columns. Every scale column must equal the first.
-    """
+    """Scale and `count` vectors of a wrdata record, at least three rows."""
     try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise FitError(f"{path}: can't read ({error.strerror})")
-    rows = []
-    for number, line in enumerate(lines, 1):
-        if not line.strip():
-            continue
-        try:
-            row = [float(field) for field in line.split()]
-        except ValueError:
-            raise FitError(f"{path}:{number}: not a number in '{line.strip()[:60]}'")
-        if len(row) != 2 * count:
-            raise FitError(f"{path}:{number}: {len(row)} columns, expected {2 * count}")
-        rows.append(row)
-    if len(rows) < 3:
-        raise FitError(f"{path}: {len(rows)} rows, too few to fit")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise FitError(f"{path}: record holds nan or inf")
-    for column in range(2, 2 * count, 2):
-        if not np.allclose(data[:, column], data[:, 0], rtol=1e-12, atol=0):
-            raise FitError(f"{path}: scale column {column + 1} differs from the first")
-    return data[:, 0], [data[:, column] for column in range(1, 2 * count, 2)]
+        scale, vectors = spectrum.read_columns(path, count)
+    except spectrum.RecordError as error:
+        raise FitError(str(error))
+    if len(scale) < 3:
+        raise FitError(f"{path}: {len(scale)} rows, too few to fit")
+    return scale, vectors
 
 
 # ------------------------------------------------------------------------------

@@ -127,11 +127,11 @@ def read_columns(path, columns):
     """Numeric columns of a wrdata file: x first, then each vector's value."""
     if not path.is_file():
         raise PlotError(f"{path} was not written")
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 2 * columns or not np.all(np.isfinite(data)):
-        raise PlotError(f"{path}: {data.shape[1]} columns or non-finite values, "
-                        f"expected {2 * columns}")
-    return [data[:, 0]] + [data[:, 2 * index + 1] for index in range(columns)]
+    try:
+        scale, vectors = spectrum.read_columns(path, columns)
+    except spectrum.RecordError as error:
+        raise PlotError(str(error))
+    return [scale] + vectors
 
 
 # ------------------------------------------------------------------------------

@@ -37,8 +37,8 @@ class RecordError(Exception):
 # Record file
 # ------------------------------------------------------------------------------
 
-def read_record(path):
-    """Return (time, outp - outn) from a record file."""
+def read_rows(path):
+    """Rows of equal width from a whitespace table, as a finite array."""
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -46,7 +46,6 @@ def read_record(path):
         raise RecordError(f"{path}: can't read ({error.strerror})")
 
     rows = []
-    width = None
     for number, line in enumerate(lines, 1):
         if not line.strip():
             continue
@@ -54,12 +53,8 @@ def read_record(path):
             row = [float(field) for field in line.split()]
         except ValueError:
             raise RecordError(f"{path}:{number}: not a number in '{line.strip()[:60]}'")
-        if width is None:
-            width = len(row)
-            if width not in (2, 3, 4):
-                raise RecordError(f"{path}:{number}: {width} columns, expected 2, 3 or 4")
-        elif len(row) != width:
-            raise RecordError(f"{path}:{number}: {len(row)} columns, expected {width}")
+        if rows and len(row) != len(rows[0]):
+            raise RecordError(f"{path}:{number}: {len(row)} columns, expected {len(rows[0])}")
         rows.append(row)
     if not rows:
         raise RecordError(f"{path}: empty record")
@@ -67,6 +62,31 @@ def read_record(path):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise RecordError(f"{path}: record holds nan or inf")
+    return data
+
+
+def read_columns(path, count):
+    """Scale and `count` vectors of a wrdata record.
+
+    wrdata writes a scale column before each vector, so a record of n vectors
+    has 2 n columns. Every scale column must equal the first.
+    """
+    data = read_rows(path)
+    if data.shape[1] != 2 * count:
+        raise RecordError(f"{path}: {data.shape[1]} columns, expected {2 * count}")
+    for column in range(2, 2 * count, 2):
+        if not np.allclose(data[:, column], data[:, 0], rtol=1e-12, atol=0):
+            raise RecordError(f"{path}: scale column {column + 1} differs from the first")
+    return data[:, 0], [data[:, column] for column in range(1, 2 * count, 2)]
+
+
+def read_record(path):
+    """Return (time, outp - outn) from a record file."""
+    data = read_rows(path)
+    width = data.shape[1]
+    if width not in (2, 3, 4):
+        raise RecordError(f"{path}: {width} columns, expected 2, 3 or 4")
+
     time = data[:, 0]
     if width == 2:
         differential = data[:, 1]
