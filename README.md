@@ -33,7 +33,7 @@ The signal polarity is outp - outn = G (inp - inn). The blocks are listed below.
 
 ## 2 Results
 
-Every figure below is the worst over the tt, slow and fast corners (and the mismatch samples where the row has them) from one run of `.ci/run` on a clean clone of commit c09f178, which ran `signoff run` on signoff/pga.toml, signoff/pga_ota.toml and signoff/pga_cmfb.toml, each ending SIGNOFF PASS, in 25.8 minutes. A second run on commit 29d7a23 gave the same figures in 26.8 minutes. "Extracted core" means that pga_ota and pga_cmfb were simulated from their C-only extraction inside the schematic netlists of the other cells. The datasheet, doc/datasheet.rst, gives the same figures with their benches.
+Every figure below is the worst over the tt, slow and fast corners (and the mismatch samples where the row has them) from one run of `.ci/run` on a clean clone of commit c09f178, which ran `signoff run` on signoff/pga.toml, signoff/pga_ota.toml and signoff/pga_cmfb.toml, each ending SIGNOFF PASS, in 25.8 minutes. Later runs on commits 29d7a23 and 42b297d gave the same figures in 26.8 and 27.0 minutes. "Extracted core" means that pga_ota and pga_cmfb were simulated from their C-only extraction inside the schematic netlists of the other cells. The datasheet, doc/datasheet.rst, gives the same figures with their benches.
 
 | Row | Limit | Result | Worst at | From | Status |
 |---|---|---|---|---|---|
