@@ -30,11 +30,11 @@ vsrcn srcn 0 sin({vdd / 2} {vin_peak} 10k 0 0 180)
 * Analysis
 * ------------------------------------------------------------------------------
 
-* Two coherent periods after 19 us of settling, with 1 us spare because
+* One coherent period after 19 us of settling, with 1 us spare because
 * the first point written lies one step after the start of the record
 .control
 save v(outp) v(outn)
-tran 20n 220u 19u 20n
+tran 200n 120u 19u 200n
 wrdata thd.dat v(outp) v(outn)
 .endc
 
