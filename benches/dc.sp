@@ -19,11 +19,11 @@ vgain2   gain2    0 {gcode == 4 ? vdd_core : 0}
 * Input levels
 * ------------------------------------------------------------------------------
 
-* Shorted inputs for 4 us, then +0.4/G and -0.4/G a side for 3 us each
+* Shorted inputs for 1 us, then +0.4/G and -0.4/G a side for 2.5 us each
 .param vc = {vdd / 2}
 .param a  = {0.4 / gain}
-vsrcp srcp 0 pwl(0 {vc} 4u {vc} 4.01u {vc+a} 7u {vc+a} 7.01u {vc-a})
-vsrcn srcn 0 pwl(0 {vc} 4u {vc} 4.01u {vc-a} 7u {vc-a} 7.01u {vc+a})
+vsrcp srcp 0 pwl(0 {vc} 1u {vc} 1.01u {vc+a} 3.5u {vc+a} 3.51u {vc-a})
+vsrcn srcn 0 pwl(0 {vc} 1u {vc} 1.01u {vc-a} 3.5u {vc-a} 3.51u {vc+a})
 
 .csparam gain_ideal = {gain}
 .csparam vdd_half   = {vdd / 2}
@@ -34,21 +34,21 @@ vsrcn srcn 0 pwl(0 {vc} 4u {vc} 4.01u {vc-a} 7u {vc-a} 7.01u {vc+a})
 
 .control
 save v(outp) v(outn) v(inp) v(inn) v(srcp) v(srcn)
-tran 5n 10u 0 20n
+tran 20n 6u 0 50n
 let vod = v(outp) - v(outn)
 let vocm = (v(outp) + v(outn)) / 2 - vdd_half
 let vid = v(inp) - v(inn)
 let vsd = v(srcp) - v(srcn)
-meas tran vo_zero find vod at=3.8u
-meas tran vo_pos  find vod at=6.8u
-meas tran vo_neg  find vod at=9.8u
-meas tran vi_pos  find vid at=6.8u
-meas tran vi_neg  find vid at=9.8u
-meas tran vs_pos  find vsd at=6.8u
-meas tran vs_neg  find vsd at=9.8u
-meas tran cm_zero find vocm at=3.8u
-meas tran cm_pos  find vocm at=6.8u
-meas tran cm_neg  find vocm at=9.8u
+meas tran vo_zero find vod at=0.9u
+meas tran vo_pos  find vod at=3.4u
+meas tran vo_neg  find vod at=5.9u
+meas tran vi_pos  find vid at=3.4u
+meas tran vi_neg  find vid at=5.9u
+meas tran vs_pos  find vsd at=3.4u
+meas tran vs_neg  find vsd at=5.9u
+meas tran cm_zero find vocm at=0.9u
+meas tran cm_pos  find vocm at=3.4u
+meas tran cm_neg  find vocm at=5.9u
 let g_pins   = (vo_pos - vo_neg) / (vi_pos - vi_neg)
 let g_source = (vo_pos - vo_neg) / (vs_pos - vs_neg)
 let gain_error_pct        = 100 * (g_pins / gain_ideal - 1)
