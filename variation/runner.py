@@ -15,6 +15,7 @@ from . import spectrum
 WORKERS         = 3
 RUN_TIMEOUT_S   = 300
 FUNDAMENTAL_HZ  = 10e3
+THD_SETTLE_S    = 20e-6
 GAIN_THD        = 8
 OUTPUT_VPP      = 2.0
 OUTPUT_TOLERANCE = 0.01
@@ -160,9 +161,9 @@ def deck(point, setup, header=None):
     period = 1 / FUNDAMENTAL_HZ
     lines += [
         "",
-        "* THD at gain 8, one period after one of settling",
+        "* THD at gain 8, one period after 20 us of settling, as in the thd bench",
         "* The record starts 1 us early because ngspice saves its first point after tstart.",
-        f"tran 200n {2 * period:.6g} {period - 1e-6:.6g} 200n",
+        f"tran 200n {THD_SETTLE_S + period:.6g} {THD_SETTLE_S - 1e-6:.6g} 200n",
         "wrdata thd.dat v(outp) v(outn)",
         "",
         "* Gain 16 from two input levels",
