@@ -13,7 +13,7 @@ MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS    := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 
 .PHONY: all netlists layout model test signoff offset300 crossings screen clean \
-        model-parameters model-thd model-spectrum
+        model-parameters model-thd model-spectrum thd-samples
 
 all: netlists layout model
 
@@ -140,6 +140,7 @@ signoff: netlists layout
 # ------------------------------------------------------------------------------
 
 RECORDS := doc/records
+JOBS    ?= 2
 
 offset300: netlists layout
 	@mkdir -p $(RECORDS)
@@ -147,6 +148,17 @@ offset300: netlists layout
 	   signoff sim signoff/pga.toml dc --corner tt --samples 300 2>&1; \
 	   echo "# exit $$?"; } > $(RECORDS)/offset_300.txt
 	@tail -n 4 $(RECORDS)/offset_300.txt
+
+# THD under the kit's mismatch at slow and gain 8, which the thd rows leave out
+THD_SAMPLES := signoff sim signoff/pga.toml thd --corner slow --at gain=8 --samples 30 \
+               -j $(JOBS) --out build/thd_samples
+
+thd-samples: netlists layout
+	@mkdir -p $(RECORDS)
+	@{ echo "# Written by make thd-samples: $(THD_SAMPLES)"; \
+	   $(THD_SAMPLES) 2>&1; \
+	   echo "# exit $$?"; } > $(RECORDS)/thd_samples_slow.txt
+	@tail -n 4 $(RECORDS)/thd_samples_slow.txt
 
 crossings: netlists layout
 	@mkdir -p $(RECORDS)

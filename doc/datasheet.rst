@@ -529,7 +529,5 @@ The items below are not met or not built, and stand in signoff/pending.
      - State
    * - Noise at gain 16 (stretch)
      - 33.2 nV/rtHz at fast against 25 nV/rtHz (noise bench). One sizing attempt of the sinks gave 31.6 nV/rtHz and cut the common-mode margin to 54.5 deg. The input pair needs new compensation. The stretch row gates nothing.
-   * - THD mismatch samples in ``signoff sim``
-     - ``signoff sim`` runs mismatch samples of the thd bench without the gain of the rows, so every sample stops on an undefined parameter. The worstcase bench's 16 seeded samples of the kit's statistical sections stand in for a THD mismatch run.
    * - Gain-error trim
      - The trim and its production procedure are later work.
