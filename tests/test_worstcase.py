@@ -2,13 +2,15 @@
 # test_worstcase.py    Bench inputs that must stop the search
 # ==============================================================================
 
+import math
 import os
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
-from variation import worstcase
+from variation import runner, surface, worstcase
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -112,3 +114,189 @@ def test_left_out_entries_stay_under_their_bounds():
     effects["b"]["offset_mv"] = float("nan")
     with pytest.raises(worstcase.BenchError):
         worstcase.check_left_out(effects, {"a": True, "b": False})
+
+
+# ------------------------------------------------------------------------------
+# Fit error of a refitted THD surface
+# ------------------------------------------------------------------------------
+
+INPUTS = 8
+
+
+def quadratic(u):
+    u = np.asarray(u, dtype=float)
+    return (-85 + 0.2 * u[..., 0] - 0.3 * u[..., 1] ** 2 + 0.3 * u[..., 2]
+            + 0.25 * u[..., 2] ** 2 + 0.1 * u[..., 3] ** 2)
+
+
+def planted(amplitude, width, axis=2):
+    """The quadratic with a bump (or dip) at its own worst point, which no fit sees."""
+    centre = np.zeros(INPUTS)
+    centre[0], centre[axis] = 1.0, 3.0
+    if axis != 2:
+        centre[2] = 0.0
+
+    def truth(u):
+        u = np.asarray(u, dtype=float)
+        shifted = u.copy()
+        shifted[..., [2, axis]] = u[..., [axis, 2]]
+        distance = np.sum((u - centre) ** 2, axis=-1)
+        return quadratic(shifted) + amplitude * np.exp(-distance / (2 * width ** 2))
+    return truth
+
+
+def search(truth, **options):
+    x = surface.sample_design(62, INPUTS, worstcase.BOX, worstcase.RADIUS, seed=1,
+                              axis=worstcase.TEMP_AXIS, degree=worstcase.TEMP_DEGREE)
+    simulated = []
+
+    def simulate(u, attempt):
+        simulated.append(attempt)
+        return float(truth(u))
+
+    refined = worstcase.refine(x, truth(x), simulate, worstcase.RADIUS, **options)
+    assert simulated == list(range(len(refined.checks)))
+    return refined
+
+
+def error(check):
+    return check[4] - check[3]
+
+
+def test_good_first_fit_needs_no_refit():
+    refined = search(planted(0.0, 1.0))
+    assert len(refined.checks) == 1
+    assert abs(error(refined.checks[0])) < 1e-6
+    assert refined.u[2] == pytest.approx(3.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("axis", [2, 5])
+def test_refit_pinned_on_a_missed_bump_still_misses(axis):
+    refined = search(planted(6.0, 1.5, axis))
+    assert error(refined.checks[0]) > 3.0
+    assert len(refined.checks) == worstcase.REFITS + 1
+    assert all(left_out >= 1 for _, _, left_out, _, _ in refined.checks[1:])
+    assert error(refined.checks[-1]) > 2 * worstcase.THD_FIT_DB
+
+
+def test_refit_judged_next_to_its_own_point_would_pass():
+    # The same bump judged by the refit that holds the point just added
+    refined = search(planted(6.0, 1.5), pin=math.inf)
+    assert len(refined.checks) == 2
+    assert error(refined.checks[1]) == pytest.approx(0.17, abs=0.05)
+
+
+@pytest.mark.parametrize("axis", [2, 5])
+def test_refit_away_from_a_missed_dip_holds(axis):
+    refined = search(planted(-6.0, 1.0, axis))
+    assert error(refined.checks[0]) < -5.0
+    assert len(refined.checks) == 2
+    assert refined.checks[1][2] == 1
+    assert abs(error(refined.checks[1])) < 0.5
+
+
+def test_judged_prediction_leaves_out_only_a_pinning_point():
+    x = surface.sample_design(62, INPUTS, worstcase.BOX, worstcase.RADIUS, seed=1,
+                              axis=worstcase.TEMP_AXIS, degree=worstcase.TEMP_DEGREE)
+    shape = dict(axis=worstcase.TEMP_AXIS, degree=worstcase.TEMP_DEGREE)
+    pin = np.zeros(INPUTS)
+    pin[2] = 3.0
+    x = np.vstack([x, pin])
+    y = np.append(quadratic(x[:-1]), quadratic(pin) + 4.0)
+
+    judged, weight, left_out = worstcase.judged_prediction(x, y, pin, [62], **shape)
+    assert judged == pytest.approx(quadratic(pin), abs=1e-6)
+    assert weight > worstcase.PIN_WEIGHT and left_out == 1
+
+    far = np.zeros(INPUTS)
+    far[3] = 3.0
+    judged, weight, left_out = worstcase.judged_prediction(x, y, far, [62], **shape)
+    model, _ = surface.fit(x, y, **shape)
+    assert judged == pytest.approx(float(model(far)), abs=1e-9)
+    assert weight <= worstcase.PIN_WEIGHT and left_out == 0
+
+    judged, weight, left_out = worstcase.judged_prediction(x[:-1], y[:-1], pin, [], **shape)
+    assert judged == pytest.approx(quadratic(pin), abs=1e-6)
+    assert weight == 0.0 and left_out == 0
+
+
+# ------------------------------------------------------------------------------
+# THD ball widened for the variance that the kept variables leave out
+# ------------------------------------------------------------------------------
+
+def test_widening_is_the_ratio_of_sigmas():
+    assert worstcase.widen(1.00, 0.80) == pytest.approx(1.25)
+    assert worstcase.widen(0.80, 1.00) == 1.0
+    assert worstcase.widen(2.00, 0.50) == pytest.approx(worstcase.WIDEN_LIMIT)
+    assert worstcase.widen(1.00, 0.0) == pytest.approx(worstcase.WIDEN_LIMIT)
+
+
+@pytest.mark.parametrize("total, explained", [(float("nan"), 1.0), (1.0, float("nan")),
+                                              (-1.0, 1.0), (1.0, float("inf"))])
+def test_widening_refuses_bad_sigmas(total, explained):
+    with pytest.raises(worstcase.BenchError):
+        worstcase.widen(total, explained)
+
+
+def test_widened_ball_reaches_three_seeded_sigmas():
+    # A linear THD of 0.8 dB a sigma in the kept variables and 1.0 dB in all:
+    # the worst point of the widened ball lies three total sigmas out
+    gradient = np.zeros(INPUTS)
+    gradient[2:4] = [0.48, 0.64]
+    model = surface.Quadratic(-84.0, gradient, np.zeros((INPUTS, INPUTS)))
+    radius = worstcase.RADIUS * worstcase.widen(1.0, float(np.linalg.norm(gradient)))
+    _, value = surface.worst_point(model, "max", worstcase.BOX, radius)
+    assert value == pytest.approx(-84.0 + 3 * 1.0, abs=1e-6)
+
+
+def test_workers_follow_the_cores_allowed():
+    assert 1 <= worstcase.workers() <= min(len(os.sched_getaffinity(0)), 3)
+
+
+# ------------------------------------------------------------------------------
+# Sample points run again after a failed simulation
+# ------------------------------------------------------------------------------
+
+class Pool:
+    def __init__(self, failing):
+        self.setup = runner.Setup(folder="", header="", netlist="", root="", vdd_core=1.2,
+                                  limit=10, workers=2)
+        self.failing = set(failing)
+        self.count = 0
+
+    def run(self, points):
+        self.count += len(points)
+        point = points[0]
+        if point.label in self.failing:
+            raise runner.RunError(f"run {point.label}: ngspice exited with 1")
+        return [{"thd_dbc": -80.0 - point.temp}]
+
+
+def sample_points():
+    return [runner.Point("sample_000", 3.3, 4.4887), runner.Point("sample_001", 3.0, 85.0),
+            runner.Point("sample_002", 3.6, -40.0)]
+
+
+def test_samples_that_run_are_kept():
+    pool = Pool([])
+    points, results = worstcase.run_samples(pool, sample_points())
+    assert [p.label for p in points] == ["sample_000", "sample_001", "sample_002"]
+    assert [r["thd_dbc"] for r in results] == pytest.approx([-84.4887, -165.0, -40.0])
+    assert pool.count == 3
+
+
+@pytest.mark.parametrize("label, temp", [("sample_000", 4.5387), ("sample_001", 84.95)])
+def test_failed_sample_runs_again_nearby(label, temp):
+    pool = Pool([label])
+    points, results = worstcase.run_samples(pool, sample_points())
+    index = int(label[-1])
+    assert points[index].label == f"{label}_rerun"
+    assert points[index].temp == pytest.approx(temp)
+    assert results[index]["thd_dbc"] == pytest.approx(-80.0 - temp)
+    assert pool.count == 4
+
+
+def test_sample_failing_twice_stops_the_bench():
+    pool = Pool(["sample_002", "sample_002_rerun"])
+    with pytest.raises(runner.RunError, match="sample_002_rerun"):
+        worstcase.run_samples(pool, sample_points())
