@@ -13,7 +13,7 @@ MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS    := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 
 .PHONY: all netlists layout model test signoff offset300 crossings screen clean \
-        model-parameters model-thd model-spectrum thd-samples
+        model-parameters model-thd model-spectrum thd-samples results check-results
 
 all: netlists layout model
 
@@ -134,6 +134,25 @@ test: netlists
 
 signoff: netlists layout
 	signoff run signoff/pga.toml
+
+# ------------------------------------------------------------------------------
+# Results table
+# ------------------------------------------------------------------------------
+
+# The README's results section and doc/results.rst, which the datasheet
+# includes, come from the values of one sign-off run, committed with the
+# commit that it ran on and its command
+RESULTS_VALUES  := doc/records/signoff_values.csv
+RESULTS_COMMIT  :=
+RESULTS_COMMAND := signoff run signoff/pga.toml
+RESULTS         := $(PYTHON) tools/results_table.py $(RESULTS_VALUES) \
+                   --commit '$(RESULTS_COMMIT)' --command '$(RESULTS_COMMAND)'
+
+results:
+	$(RESULTS)
+
+check-results:
+	$(RESULTS) --check
 
 # ------------------------------------------------------------------------------
 # Sweeps too long for CI, recorded with their failures
