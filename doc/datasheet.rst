@@ -158,240 +158,11 @@ The source resistance adds to the input part of the string, so it lowers the gai
 4 Electrical characteristics
 ============================
 
-Each row below is a row of the specification with its limit, and its result is the worst over the tt, slow and fast corners (and over the mismatch samples where the row has them). Every figure comes from one run of ``.ci/run`` on a clean clone of commit c09f178, which ran ``signoff run signoff/pga.toml`` and ended SIGNOFF PASS. The last column names the bench. "Extracted core" means that pga_ota and pga_cmfb are simulated from their C-only extraction inside the schematic netlists of the other cells.
+The results of the sign-off rows are listed below. ``make results`` writes the table with tools/results_table.py from the values of one sign-off run of signoff/pga.toml, named with its commit and command. pga_ota and pga_cmfb are simulated from their C-only extraction inside the schematic netlists of the other cells in every bench. Note that signoff's notes on these rows say "on the schematic", because pga_bias, pga_rnet and pga_lvlshift are listed cells without a layout.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 26 12 14 10 12 12 14
+.. include:: results.rst
 
-   * - Row
-     - Limit
-     - Result
-     - Worst at
-     - From
-     - Status
-     - Run (bench)
-   * - Gain error, gains 1 to 16, typical (function_typical)
-     - at most 1.5 %
-     - 0.023 %
-     - tt
-     - extracted core
-     - met
-     - function
-   * - Gain error, gains 1 to 16 (function_corners)
-     - at most 1.5 %
-     - 0.037 %
-     - fast
-     - extracted core
-     - met
-     - function
-   * - Output common mode from VDD/2, gains 1 to 16 (output_cm)
-     - at most 50 mV
-     - 4.37 mV
-     - fast
-     - extracted core
-     - met
-     - function
-   * - THD at gain 8, 10 kHz, 2 Vpp (thd_g8)
-     - at most -70 dBc
-     - -83.49 dBc
-     - slow
-     - extracted core
-     - met
-     - thd
-   * - THD at gain 8 at the worst point of the search (thd_g8_worst)
-     - at most -70 dBc
-     - -81.08 dBc
-     - slow
-     - extracted core
-     - met
-     - worstcase
-   * - THD at gain 1, 10 kHz, 2 Vpp, stretch (thd_g1)
-     - at most -80 dBc
-     - -100.58 dBc
-     - tt
-     - extracted core
-     - met
-     - thd
-   * - Gain error at gain 16 before trim, 3 sigma of 30 samples (gain_error_g16)
-     - within 1.5 %
-     - -0.333 %
-     - fast
-     - extracted core
-     - met
-     - dc
-   * - Input-referred offset before trim, 3 sigma of 30 samples (offset)
-     - within 10 mV
-     - -5.98 mV
-     - tt, gain 1
-     - extracted core
-     - met
-     - dc
-   * - Settling of a 2 V output step to 0.1 %, gain 8 (settling_g8)
-     - at most 1.5 us
-     - 0.661 us
-     - slow, 85 C
-     - extracted core
-     - met
-     - settle
-   * - Differential phase margin at gain 1 (phase_margin_g1)
-     - at least 55 deg
-     - 66.1 deg
-     - fast, 85 C
-     - extracted core
-     - met
-     - loop
-   * - Common-mode phase margin at gain 1 (cm_phase_margin)
-     - at least 45 deg
-     - 64.5 deg
-     - fast, 85 C
-     - extracted core
-     - met
-     - loop
-   * - Start-up after a supply ramp (startup)
-     - at most 20 us
-     - 1.20 us
-     - slow
-     - extracted core
-     - met
-     - startup
-   * - Quiescent supply current (supply_current)
-     - at most 1.2 mA
-     - 0.476 mA
-     - tt
-     - extracted core
-     - met
-     - startup
-   * - Input-referred noise at gain 16, 10 kHz, stretch (noise_g16)
-     - at most 25 nV/rtHz
-     - 33.2 nV/rtHz
-     - fast
-     - extracted core
-     - missed
-     - noise
-   * - Model THD at gain 8 against the transistors (model_thd_g8)
-     - within 3 dB
-     - 0.69 dB
-     - tt
-     - model against extracted core
-     - met
-     - model
-   * - Failures of the gain logic testbenches (logic_bench)
-     - none
-     - 0
-     -
-     - RTL and gate netlist
-     - met
-     - logic
-   * - Setup slack of the routed logic, slow and fast (logic_setup_slack)
-     - at least 0 ns
-     - 11.35 ns
-     - slow
-     - routed logic
-     - met
-     - flow
-   * - Hold slack of the routed logic, slow and fast (logic_hold_slack)
-     - at least 0 ns
-     - 8.11 ns
-     - fast
-     - routed logic
-     - met
-     - flow
-   * - Routing and design-rule violations of the logic (logic_violations)
-     - none
-     - 0
-     -
-     - routed logic
-     - met
-     - flow
-
-The project's own rows of signoff/pga.toml passed in the same run. They are listed below.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 16 14 16 14
-
-   * - Row
-     - Limit
-     - Result
-     - Worst at
-     - From
-   * - Phase margin, every gain code (phase_margin_all_gains)
-     - at least 55 deg
-     - 66.1 deg
-     - fast, 85 C
-     - extracted core
-   * - Common-mode phase margin, every gain code (cm_phase_margin_all_gains)
-     - at least 45 deg
-     - 64.5 deg
-     - fast, 85 C
-     - extracted core
-   * - Loop gain at gain 16, low frequency (loop_gain_g16_lf)
-     - at least 50.4 dB
-     - 68.6 dB
-     - fast, 85 C
-     - extracted core
-   * - Least Vds - Vdsat of the OTA at rest (ota_saturation_rest)
-     - at least 50 mV
-     - 60.2 mV
-     - slow, 3.0 V
-     - schematic OTA
-   * - Least Vds - Vdsat of the OTA at the output peaks (ota_saturation_peak)
-     - at least 50 mV
-     - 59.9 mV
-     - fast, 3.6 V
-     - schematic OTA
-   * - Output common mode, 3 sigma of 30 samples (output_cm_mismatch)
-     - within 50 mV
-     - -32.2 mV
-     - tt
-     - extracted core
-   * - Start-up from the zero-current state (startup_static)
-     - at most 20 us
-     - 0.24 us
-     - slow, 3.0 V
-     - extracted core
-   * - Recovery from outputs latched at VDD (cm_recover)
-     - at most 50 mV
-     - 4.15 mV
-     - fast
-     - extracted core
-   * - Closed taps through supply orders, gain changes and tap handover
-     - at least 1, one at the end
-     - 1
-     - every case
-     - extracted core
-   * - OTA gain-bandwidth with its load, from the model bench (model_gbw)
-     - at least 14 MHz
-     - 15.7 MHz
-     - slow
-     - extracted core
-
-Note that signoff's notes on these rows say "on the schematic", because pga_bias, pga_rnet and pga_lvlshift are listed cells without a layout. pga_ota and pga_cmfb are simulated from their extraction in the same runs.
-
-The model bench extracts the behavioural model's parameters from transistor runs at each corner. Its figures at tt in the same run are listed below.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 50 25 25
-
-   * - Figure
-     - Transistors
-     - Model
-   * - THD at gain 8, 10 kHz, 2 Vpp
-     - -89.84 dBc
-     - -89.15 dBc
-   * - Noise at gain 16, 10 kHz
-     - 30.66 nV/rtHz
-     - 30.49 nV/rtHz
-   * - OTA DC gain with its load
-     - 97.27 dB (97.19 dB from the DC sweep)
-     -
-   * - OTA gain-bandwidth and second pole
-     - 18.51 MHz, 42.96 MHz
-     -
-
-The routed gain decoder (flow bench, same run) has 131 um2 of cells, 11.35 ns of setup slack at slow, 8.11 ns of hold slack at fast and no routing, antenna or electrical violation. The routed block is not part of the IP's SPICE view, which simulates the same gate netlist at transistor level.
+The behavioural model, the figures of its parameter runs and the routed gain decoder are described in the project's README (SG13G2 programmable-gain amplifier), sections 7 Behavioural model and 8 Gain logic. The routed decoder is not part of the IP's SPICE view, which simulates the same gate netlist at transistor level.
 
 5 Typical performance curves
 ============================
@@ -404,11 +175,11 @@ Every curve below is simulated at tt (3.3 V, 27 C) on the extracted core, as sig
 
 .. figure:: pga_loop_gain.png
 
-   Differential loop gain T and its phase at gains 1 and 16, by double injection at the OTA outputs as in the loop bench. The phase margin is 70.9 deg at 8.91 MHz (gain 1) and 88.9 deg at 1.11 MHz (gain 16). The loop bench gives the same 70.92 deg at tt and 27 C. Run: ``signoff sim sweeps/plots.toml loop_gain --corner tt --out build/plots/loop_gain``.
+   Differential loop gain T and its phase at gains 1 and 16, by double injection at the OTA outputs as in the loop bench. The phase margin is 70.9 deg at 8.91 MHz (gain 1) and 88.9 deg at 1.11 MHz (gain 16). The loop bench gives the same 70.92 deg at tt when its temperature sweep is set to 27 C (``signoff sim signoff/pga.toml loop settle --corner tt --at temp=27``), although its rows run at -40 and 85 C. Run: ``signoff sim sweeps/plots.toml loop_gain --corner tt --out build/plots/loop_gain``.
 
 .. figure:: pga_step_g8.png
 
-   Rising 2 V differential output step at gain 8 into the load, with the 0.1 % band (2 mV) about the final value. The output stays in the band from 0.521 us after the input edge, as the settle bench's 0.52 us at tt and 27 C. Run: ``signoff sim sweeps/plots.toml step --corner tt --out build/plots/step``.
+   Rising 2 V differential output step at gain 8 into the load, with the 0.1 % band (2 mV) about the final value. The output stays in the band from 0.521 us after the input edge, as the settle bench's 0.521 us in the same run at tt and 27 C. Run: ``signoff sim sweeps/plots.toml step --corner tt --out build/plots/step``.
 
 .. figure:: pga_spectrum_g8.png
 
@@ -425,7 +196,7 @@ Every curve below is simulated at tt (3.3 V, 27 C) on the extracted core, as sig
 6 Design-specific corners
 =========================
 
-THD, gain error and offset are budgeted on corners of this design, found by the package variation/ (``python3 -m variation.worstcase``), which runs as the worstcase bench at tt, slow and fast. Its candidates are the difference of each matched pair that moves offset or gain, the common part of the class-AB and output pairs, the unpaired devices of the bias core and of the class-AB replicas, and the string parts before and after the gain-16 tap. Each is moved by one sigma with ngspice's alter. Six variables are kept, a quadratic surface in supply, temperature and those variables is fitted from 62 points, and each figure's worst point in the supply and temperature box and the 3-sigma ball is simulated again on the transistors.
+THD, gain error and offset are budgeted on corners of this design, found by the package variation/ (``python3 -m variation.worstcase``), which runs as the worstcase bench at tt, slow and fast. Its candidates are the difference of each matched pair that moves offset or gain, the common part of the class-AB and output pairs, the unpaired devices of the bias core and of the class-AB replicas, and the string parts before and after the gain-16 tap. Each is moved by one sigma with ngspice's alter. Six variables are kept, and 16 seeded samples of the kit's statistical sections are simulated at the corner. The THD ball is widened from 3 sigma by the ratio of the samples' THD sigma to the linear THD sigma of the kept variables, so that the THD worst point carries the variance that the six variables leave out. A quadratic surface in supply, temperature and the six variables is fitted from 62 points, and each figure's worst point in the supply and temperature box and its ball (the widened one for THD, 3 sigma for gain error and offset) is simulated again on the transistors. A THD point that the fit misses by more than 1 dB is added to the fit, at most twice, and every THD point is judged against a fit that leaves out the added points pinning it there.
 
 The screen of every candidate (``make screen``, doc/records/screen.txt) ran 95 simulations a corner over 94 candidates at tt, slow and fast, and kept the same six variables at each corner. They are listed below with their change per sigma at tt.
 
@@ -462,7 +233,7 @@ The screen of every candidate (``make screen``, doc/records/screen.txt) ran 95 s
      - -0.06243
      - +0.0003
 
-THD moves with what both halves share (the class-AB replica MDN1 and device M1 of the bias core) rather than with the differences of matched pairs. The kept variables leave out 27.1 % of the linear THD variance at tt, 31.4 % at slow and 26.3 % at fast, and the seeded samples of the worstcase bench cover the rest. The search's worst point is worse than its nominal point at every corner, as in the table below (worstcase bench of the ``.ci/run`` of commit c09f178).
+THD moves with what both halves share (the class-AB replica MDN1 and device M1 of the bias core) rather than with the differences of matched pairs. The kept variables leave out 27.1 % of the linear THD variance at tt, 31.4 % at slow and 26.3 % at fast. With the 3-sigma ball, the worstcase bench of the ``.ci/run`` of commit c09f178 gave the THD worst points below, each worse than its nominal point.
 
 .. list-table::
    :header-rows: 1
@@ -484,6 +255,10 @@ THD moves with what both halves share (the class-AB replica MDN1 and device M1 o
      - -98.53 dBc
      - -89.22 dBc
      - 1.06
+
+At slow the 3-sigma worst point fell short of the nominal THD plus three seeded sigmas (-80.50 dBc). The widened ball was run at slow only (``signoff sim signoff/pga.toml worstcase --corner slow -j 2``, two workers). The seeded THD sigma was 0.998 dB against 0.85 dB from the kept variables, so the ball grew by 1.174 to 3.52 sigma. The THD worst point re-simulated at -80.69 dBc (fit error -0.06 dB, no refit) against -80.49 dBc for the nominal -83.49 dBc plus three seeded sigmas, with ``spread_ratio_thd`` 0.85 and 116 runs, one of them a sample point that failed its operating point and ran again 0.05 C warmer. The tt and fast corners have not been run with the widened ball.
+
+The thd bench's own mismatch samples agree. ``make thd-samples`` (record doc/records/thd_samples_slow.txt) ran 30 samples at slow and gain 8, which gave THD from -85.75 to -81.58 dBc with a sigma of 0.96 dB.
 
 The shortest benches were also run at the crossings of the ranges (``make crossings``, doc/records/crossings.txt), where process, supply, temperature and passives cross where the sign-off corners keep them apart. Every row held there. The worst THD at gain 8 was -83.49 dBc at ss, 3.0 V and -40 C, the least phase margin 65.9 deg and the least common-mode margin 64.1 deg at ff, 3.0 V and 85 C with passives bcs, and each output device kept at least 56.4 uA over a THD period. The 300-sample offset run (``make offset300``, doc/records/offset_300.txt) at tt gave an offset of -5.07 mV at 3 sigma (gain 1), a gain error of -0.32 % at 3 sigma (gain 16) and an output common mode of -29.9 mV at 3 sigma.
 

@@ -52,7 +52,7 @@ The plan was read by reviewers who had no part in it, each of whom worked concre
      - medium
      - OTA offset 3.5 mV at 3 sigma, input pair of at least 50 um2 a side, load gm ratio at most 0.5.
      - offset row; 300-sample run outside CI.
-     - run: 5.24 mV at 3 sigma of 300 samples at gain 1 (``make offset300``)
+     - run: 5.07 mV at 3 sigma of 300 samples at gain 1 (``make offset300``, record doc/records/offset_300.txt)
    * - R7
      - At 0.5 pF on each virtual ground the feedback pole costs 12 degrees of phase margin at gain 1.
      - medium
@@ -268,3 +268,55 @@ The repairs of D1 and D6 were read by a reviewer who had no part in them, at com
      - low
      - Text corrected, and the settling bench makes up the drop (2.002 V step at slow).
      - settle bench prints ``step_v``.
+
+5 Review of the drawn core and the sign-off benches
+===================================================
+
+The drawn OTA and CMFB were read from their scripts, their GDS and their extraction, and the benches, planted faults and documents were read against the specification's bench rules, with single benches run again at one corner each. Every figure that was run again matched. The findings repaired so far are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 23 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - E1
+     - The open item on THD mismatch samples blamed signoff, but its command left out ``--at gain=8``, so the deck's gain was undefined. A false open item would block a release.
+     - high
+     - The item left the open items (failure F61), and a make target records a THD mismatch run.
+     - ``make thd-samples``, record doc/records/thd_samples_slow.txt: 30 samples at slow and gain 8, THD -85.75 to -81.58 dBc, sigma 0.96 dB.
+     - fixed, run
+   * - E2
+     - No row bounds the amplitude that the THD rows are measured at, so a wrong gain code or a smaller swing would read better.
+     - medium
+     - Project row ``thd_amplitude`` on the thd bench's fundamental, 1.98 to 2.02 Vpp at gains 1 and 8 (failure F62).
+     - thd bench at tt, slow and fast: 1.9972 to 2.0018 Vpp.
+     - fixed, run
+   * - E3
+     - After a refit, the worst-case bench judged the THD fit next to the point it had just added, so the 1 dB check could not fail where the surface was too optimistic.
+     - medium
+     - Each THD check is taken against a fit without the added points that together weigh more than half of the prediction at the point, and the bench prints the fit error of every check (failure F63).
+     - Tests of variation/: a planted bump missed by +3 dB stays at +2.9 dB after two refits and fails, where the old check read +0.17 dB, and a planted dip passes after one refit, each with the feature on two different inputs.
+     - fixed, tested
+   * - E4
+     - Figures named runs that do not exist or could not have made them (commit 5411fed, 70.92 deg and 0.52 us "at tt and 27 C", 5.24 mV against the record's 5.07 mV), and the results were copied by hand into the README and the datasheet.
+     - medium
+     - tools/results_table.py writes one results table from signoff's values of one named run into the README's results section and into the file that the datasheet includes. It fails on a missing row, an unparsed value or a commit that is not in the history. The cited figures are corrected (failure F67).
+     - Tests of tools/results_table.py (a known table, a missing row, a garbled value, a commit not in the history, a stale table); ``make results`` and ``make check-results``.
+     - fixed, the table waits for the values of a sign-off run
+   * - E11
+     - ``.ci/run`` installed its Python packages into whichever python3 came first on PATH, which Debian's python3 refuses.
+     - low
+     - A virtual environment under build/, first on PATH, with python3-venv installed (failure F66).
+     - The packages, build and tests part of ``.ci/run`` on a clone, with Debian's python3 (3.13.5) first on PATH and an empty HOME: 224 tests passed.
+     - fixed, run
+   * - E13
+     - The THD worst point at slow (-81.08 dBc) was better than the nominal plus three seeded sigmas (-80.50 dBc), because the kept variables leave out 31 % of THD's variance.
+     - medium
+     - The THD ball is widened by the ratio of the seeded sigma to the kept variables' linear sigma, and the bench prints ``thd_three_sigma_dbc`` beside ``thd_worst_point_dbc`` (failure F64).
+     - worstcase bench at slow: worst point -80.69 dBc against -80.49 dBc, ball 3.52 sigma. Run beside the previous search on one worker each, it took 116 runs and 2,272 CPU-s of ngspice against 115 runs and 2,308 CPU-s. Tests of the widening.
+     - fixed, run at slow

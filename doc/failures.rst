@@ -172,3 +172,31 @@ Each failure met while the PGA was designed is listed below with its cause and t
      - With the planted fault high_codes_gain16, ``make netlists`` stopped in tools/vlog2spice.py, so the fault could not be built.
      - The fault drives sel4 from gain2 alone, and Yosys writes that connection as an assign, for which the converter has no cell.
      - synth/pga_ctrl.ys maps direct connections to sg13g2_buf_1 (insbuf) and constants to tie cells (hilomap). The netlist of the decoder is unchanged.
+   * - F61
+     - ``signoff sim signoff/pga.toml thd --corner slow --samples 3`` stopped every sample on an undefined parameter, and the case stood in the open items as a fault of signoff.
+     - signoff sim sets a bench's sweep only for rows that carry samples, and the thd rows carry none, so the deck's gain was never set.
+     - The gain is given with ``--at gain=8``. ``make thd-samples`` records 30 samples at slow (THD -85.75 to -81.58 dBc, sigma 0.96 dB), and the open item was removed.
+   * - F62
+     - The THD rows would have passed a wrong gain code or a smaller swing, which both read better.
+     - The thd bench printed the fundamental (fund_vpp), but no row held it.
+     - Project row ``thd_amplitude``, 1.98 to 2.02 Vpp at gains 1 and 8 at every corner. The thd bench gave 1.9972 to 2.0018 Vpp at tt, slow and fast.
+   * - F63
+     - On a planted THD surface whose first fit missed its worst point by +3.04 dB, the refitted surface was judged at +0.17 dB and passed (tests of variation/).
+     - The refit's worst point lay next to the point that had just been added, and the fit error was read from the refit that held that point.
+     - Each THD check uses a fit without the added points that together weigh more than half of the prediction there. The planted case then stays at +2.9 dB and fails.
+   * - F64
+     - At slow the THD worst point of the search (-81.08 dBc) was better than the nominal plus three seeded sigmas (-80.50 dBc), worstcase bench of the ``.ci/run`` of commit c09f178.
+     - The six kept variables leave out 31 % of THD's variance, and the search stayed in the 3-sigma ball.
+     - The THD ball is widened by the ratio of the seeded THD sigma to the kept variables' linear sigma (1.174 at slow). The worst point then re-simulated at -80.69 dBc against -80.49 dBc.
+   * - F65
+     - The worstcase bench at slow stopped on sample_007 (3.186 V, 4.49 C), whose gain-1 operating point failed with 'timestep too small' at node xdut.xctrl._03_ of the gate netlist.
+     - ngspice's operating point does not converge at that one point. The same deck converges without the mismatch moves and at 4.6 C, and itl1=500, itl4=100, gmin=1e-11 and gminsteps=50 with srcsteps=50 did not help.
+     - A sample point whose simulation fails runs once more 0.05 C warmer (cooler at 85 C) within the run limit, and a second failure stops the bench. sample_007 ran at 4.54 C.
+   * - F66
+     - With Debian's python3 first on PATH, the first step of ``.ci/run`` stopped, because pip refused to install into an externally managed environment.
+     - ``.ci/run`` installed its packages into whichever python3 came first.
+     - The packages go into a virtual environment under build/, which comes first on PATH, and python3-venv is installed.
+   * - F67
+     - Documents cited runs that did not exist or could not have made the figure: commit 5411fed, which is not in the history, loop and settle figures at tt and 27 C, where their rows run at -40 and 85 C, and 5.24 mV for the 300-sample offset run, whose record gives 5.07 mV.
+     - Figures were copied by hand from several runs.
+     - The results table is written by tools/results_table.py from the values of one named run and fails on a commit that is not in the history. The cited figures were corrected, and the loop and settle benches were run at tt with ``--at temp=27`` (70.92 deg and 0.521 us) for the figures quoted beside the curves.

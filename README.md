@@ -33,6 +33,10 @@ The signal polarity is outp - outn = G (inp - inn). The blocks are listed below.
 
 ## 2 Results
 
+The results come from the values of one sign-off run of signoff/pga.toml. `make results` writes this section, and doc/results.rst that the datasheet includes, with tools/results_table.py from the values file, commit and command named in the Makefile. `make check-results` fails when either differs from the script's output. No values file of a run has been committed yet, so the section below still holds the figures copied from the run of commit c09f178.
+
+<!-- begin results table -->
+
 Every figure below is the worst over the tt, slow and fast corners (and the mismatch samples where the row has them) from one run of `.ci/run` on a clean clone of commit c09f178, which ran `signoff run` on signoff/pga.toml, signoff/pga_ota.toml and signoff/pga_cmfb.toml, each ending SIGNOFF PASS, in 25.8 minutes. Later runs on commits 29d7a23 and 42b297d gave the same figures in 26.8 and 27.0 minutes. "Extracted core" means that pga_ota and pga_cmfb were simulated from their C-only extraction inside the schematic netlists of the other cells. The datasheet, doc/datasheet.rst, gives the same figures with their benches.
 
 | Row | Limit | Result | Worst at | From | Status |
@@ -71,7 +75,9 @@ The project's own rows hold in the same run. They are listed below.
 | Closed taps through supply orders and gain changes | at least 1, one at the end | 1 | every case | extracted core |
 | OTA gain-bandwidth with its load, for the model | at least 14 MHz | 15.70 MHz | slow | extracted core |
 
-pga_ota.toml and pga_cmfb.toml pass DRC and LVS, with a phase margin of 66.1 deg (gain 1) and a common-mode phase margin of 66.1 deg on each cell's extraction at fast and 85 C. The worst-case search's THD worst point is worse than its nominal point at every corner (-84.91 against -89.84 dBc at tt, -81.08 against -83.49 at slow, -89.22 against -98.53 at fast), and its surface explains the seeded THD spread (`spread_ratio_thd` 0.95, 0.85 and 1.06 against 0.6). The 300-sample offset run (`make offset300`, doc/records/offset_300.txt) gives -5.07 mV at 3 sigma and an output common mode of -29.9 mV, and the crossings of the ranges (`make crossings`, doc/records/crossings.txt) meet every row there, with THD -83.49 dBc worst at ss, 3.0 V and -40 C, where the output devices keep at least 56.4 uA over a THD period. The open items are listed in signoff/pending.
+<!-- end results table -->
+
+pga_ota.toml and pga_cmfb.toml pass DRC and LVS, with a phase margin of 66.1 deg (gain 1) and a common-mode phase margin of 66.1 deg on each cell's extraction at fast and 85 C. The worst-case search, the 30-sample THD run at slow, the 300-sample offset run and the crossings of the ranges are described with their records in the datasheet, section 6 Design-specific corners. The open items are listed in signoff/pending.
 
 ## 3 Use
 
@@ -84,7 +90,7 @@ make test
 
 `make signoff` builds every netlist from source (xschem for the leaf cells, Yosys and tools/vlog2spice.py for the logic), draws the core (Magic), and runs `signoff run signoff/pga.toml`. The project needs the `signoff` command, which judges every row of the specification against the benches under benches/ at the tt, slow and fast corners and over mismatch. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item stands in signoff/pending, which CI prints. `make test` runs the Python tests (pytest) of the measurement and search code, the netlist converter and the kit-rule measure. `.ci/run` installs what it uses and runs both.
 
-Longer sweeps are make targets whose output is recorded under doc/records/: `make offset300` for the 300-sample offset run, `make crossings` for the shortest benches at the crossings of the ranges, `make screen` for the mismatch screen of every candidate, and `make model-thd` and `make model-spectrum` for the model's records (section 7).
+Longer sweeps are make targets whose output is recorded under doc/records/: `make offset300` for the 300-sample offset run, `make thd-samples` for 30 mismatch samples of the thd bench at slow and gain 8, `make crossings` for the shortest benches at the crossings of the ranges, `make screen` for the mismatch screen of every candidate, and `make model-thd` and `make model-spectrum` for the model's records (section 7).
 
 ## 4 Pins
 
@@ -103,15 +109,16 @@ Gain and offset are referred to the input pins. The source impedance adds to the
 
 ## 5 Design-specific corners
 
-The Python package variation/ builds the error budget of THD, gain error and offset on corners of this design. It runs as the worstcase bench of the sign-off (`python3 -m variation.worstcase`) at each corner, on three workers and at most 120 runs.
+The Python package variation/ builds the error budget of THD, gain error and offset on corners of this design. It runs as the worstcase bench of the sign-off (`python3 -m variation.worstcase`) at each corner, on three workers (fewer when the process may use fewer cores) and at most 120 runs.
 
 1. The candidates are listed in variation/candidates.toml: the difference of each matched pair that moves offset or gain, the common part of the class-AB and output pairs, the unpaired devices of the bias core and of the class-AB replicas, and the string parts before and after the gain-16 tap. Each is moved by one sigma with ngspice's alter, every move is read back, and on the drawn OTA each schematic device is found among the extracted fingers by its model and nets.
 2. Each figure keeps the variable with the largest effect against its limit, and the other places of the six go to the figure with the largest share of its linear variance still left out.
-3. A quadratic surface, with third and fourth powers of temperature, is fitted over supply, temperature and the six variables from 62 points, and each figure's worst point is searched in the box of supply and temperature and the 3-sigma ball.
-4. The transistors are simulated again at each worst point, and the THD surface is fitted again with the point when it misses by more than 1 dB, at most twice. A worst point better than nominal fails the run.
-5. The THD sigma that the surface predicts at the corner must reach 0.6 of the sigma of 16 seeded samples of the kit's statistical sections at the same corner (`spread_ratio_thd`). With 16 samples a surface that explains 10 % of the THD variance passes with a chance of 0.3 %, and one that explains 62 % fails with a chance of 4 %.
+3. 16 seeded samples of the kit's statistical sections are simulated at the corner. The THD ball is widened from 3 sigma by the ratio of their THD sigma to the linear THD sigma of the kept variables (at least 1, at most 1/0.6), so that its worst point carries the variance that the six variables leave out.
+4. A quadratic surface, with third and fourth powers of temperature, is fitted over supply, temperature and the six variables from 62 points in the box of supply and temperature and the widened ball. Each figure's worst point is searched in the box and its ball (3 sigma for gain error and offset).
+5. The transistors are simulated again at each worst point. When the THD fit misses by more than 1 dB, the point is added to the fit and the search repeated, at most twice. Each THD point is judged against a fit without the added points that pin it there (together more than half of the fit's weight at the point), so a refit is never judged next to its own point. A fit error above 1 dB after the last refit, or a worst point better than nominal, fails the run.
+6. The THD sigma that the surface predicts at the corner must reach 0.6 of the sigma of the seeded samples (`spread_ratio_thd`). With 16 samples a surface that explains 10 % of the THD variance passes with a chance of 0.3 %, and one that explains 62 % fails with a chance of 4 %.
 
-The reported THD is the worst of every simulated point, seeded samples included. `make screen` screens every device of the OTA, CMFB and bias at tt, slow and fast, and fails when an entry left out of the search moves THD by more than 0.05 dB, gain error by more than 0.002 % or offset by more than 0.1 mV a sigma, or when a device is in no entry. Its record is doc/records/screen.txt. The candidates leave out the kit's rppd width and length mismatch and the MOS dW and dL terms, which the seeded samples carry.
+Each figure is reported as the worst simulated point inside its box and ball, seeded samples included. Beside the THD worst point (`thd_worst_point_dbc`) the bench prints the nominal THD plus three seeded sigmas (`thd_three_sigma_dbc`) and the fit error of every THD check. `make screen` screens every device of the OTA, CMFB and bias at tt, slow and fast, and fails when an entry left out of the search moves THD by more than 0.05 dB, gain error by more than 0.002 % or offset by more than 0.1 mV a sigma, or when a device is in no entry. Its record is doc/records/screen.txt. The candidates leave out the kit's rppd width and length mismatch and the MOS dW and dL terms, which the seeded samples carry.
 
 ## 6 Layout
 
@@ -172,7 +179,7 @@ The logic bench (`make logic`) runs two testbenches under Icarus, each on the RT
 
 The flow runs the platform ihp-sg13g2 at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. The SDC has a 20 ns virtual clock, 4 ns input and output delays on every port, and a 5 % derate (0.95 early, 1.05 late). The die is 100 um square with a 65 um core, because the stock power grid needs room for its TopMetal1 and TopMetal2 straps. The flow adds a buffer at each of the eight ports, so the routed block has 17 cells against the nine that the analog benches simulate.
 
-The figures of the routed decoder are listed below. They come from `signoff sim signoff/pga.toml logic --out build/sim_logic` and `signoff sim signoff/pga.toml flow --out build/sim_flow` on a clean clone of commit 5411fed, and the logic and flow benches of the `.ci/run` of commit c09f178 gave the same.
+The figures of the routed decoder are listed below. They come from the logic and flow benches of the `.ci/run` of commit c09f178.
 
 | Figure | Value | Corner |
 |---|---|---|
