@@ -233,30 +233,38 @@ The screen of every candidate (``make screen``, doc/records/screen.txt) ran 95 s
      - -0.06243
      - +0.0003
 
-THD moves with what both halves share (the class-AB replica MDN1 and device M1 of the bias core) rather than with the differences of matched pairs. The kept variables leave out 27.1 % of the linear THD variance at tt, 31.4 % at slow and 26.3 % at fast. With the 3-sigma ball, the worstcase bench of the ``.ci/run`` of commit c09f178 gave the THD worst points below, each worse than its nominal point.
+THD moves with what both halves share (the class-AB replica MDN1 and device M1 of the bias core) rather than with the differences of matched pairs. The kept variables leave out 27.1 % of the linear THD variance at tt, 31.4 % at slow and 26.3 % at fast. With the 3-sigma ball, the worst point at slow (-81.08 dBc in the worstcase bench of the ``.ci/run`` of commit c09f178) fell short of the nominal THD plus three seeded sigmas (-80.50 dBc). The widened ball gives the figures below (``signoff sim signoff/pga.toml worstcase --corner CORNER -j 2`` at each corner). Every THD worst point is worse than its nominal point and met its fit within 0.14 dB with no refit. At fast the seeded sigma lies below the kept variables' sigma, so the ball stays at 3 sigma.
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 25 25 25
+   :widths: 14 16 18 14 18 20
 
    * - Corner
      - Nominal THD
+     - Nominal plus three seeded sigmas
+     - THD ball
      - THD at the worst point
      - spread_ratio_thd (at least 0.6)
    * - tt
      - -89.84 dBc
-     - -84.91 dBc
+     - -87.08 dBc
+     - 3.15 sigma
+     - -84.79 dBc
      - 0.95
    * - slow
      - -83.49 dBc
-     - -81.08 dBc
+     - -80.49 dBc
+     - 3.52 sigma
+     - -80.69 dBc
      - 0.85
    * - fast
      - -98.53 dBc
+     - -96.01 dBc
+     - 3.00 sigma
      - -89.22 dBc
      - 1.06
 
-At slow the 3-sigma worst point fell short of the nominal THD plus three seeded sigmas (-80.50 dBc). The widened ball was run at slow only (``signoff sim signoff/pga.toml worstcase --corner slow -j 2``, two workers). The seeded THD sigma was 0.998 dB against 0.85 dB from the kept variables, so the ball grew by 1.174 to 3.52 sigma. The THD worst point re-simulated at -80.69 dBc (fit error -0.06 dB, no refit) against -80.49 dBc for the nominal -83.49 dBc plus three seeded sigmas, with ``spread_ratio_thd`` 0.85 and 116 runs, one of them a sample point that failed its operating point and ran again 0.05 C warmer. The tt and fast corners have not been run with the widened ball.
+The worst points at tt and fast lie at the edges of the supply and temperature box, so they are far worse than the corner's own three sigmas. Each run took 115 or 116 runs, the most at slow, where one sample point failed its operating point and ran again 0.05 C warmer.
 
 The thd bench's own mismatch samples agree. ``make thd-samples`` (record doc/records/thd_samples_slow.txt) ran 30 samples at slow and gain 8, which gave THD from -85.75 to -81.58 dBc with a sigma of 0.96 dB.
 

@@ -318,5 +318,5 @@ The drawn OTA and CMFB were read from their scripts, their GDS and their extract
      - The THD worst point at slow (-81.08 dBc) was better than the nominal plus three seeded sigmas (-80.50 dBc), because the kept variables leave out 31 % of THD's variance.
      - medium
      - The THD ball is widened by the ratio of the seeded sigma to the kept variables' linear sigma, and the bench prints ``thd_three_sigma_dbc`` beside ``thd_worst_point_dbc`` (failure F64).
-     - worstcase bench at slow: worst point -80.69 dBc against -80.49 dBc, ball 3.52 sigma. Run beside the previous search on one worker each, it took 116 runs and 2,272 CPU-s of ngspice against 115 runs and 2,308 CPU-s. Tests of the widening.
-     - fixed, run at slow
+     - worstcase bench at tt, slow and fast: at slow the worst point is -80.69 dBc against -80.49 dBc, ball 3.52 sigma (tt -84.79 against -87.08 dBc, fast -89.22 against -96.01 dBc). Run beside the previous search on one worker each, it took 116 runs and 2,272 CPU-s of ngspice against 115 runs and 2,308 CPU-s. Tests of the widening.
+     - fixed, run

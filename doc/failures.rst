@@ -187,7 +187,7 @@ Each failure met while the PGA was designed is listed below with its cause and t
    * - F64
      - At slow the THD worst point of the search (-81.08 dBc) was better than the nominal plus three seeded sigmas (-80.50 dBc), worstcase bench of the ``.ci/run`` of commit c09f178.
      - The six kept variables leave out 31 % of THD's variance, and the search stayed in the 3-sigma ball.
-     - The THD ball is widened by the ratio of the seeded THD sigma to the kept variables' linear sigma (1.174 at slow). The worst point then re-simulated at -80.69 dBc against -80.49 dBc.
+     - The THD ball is widened by the ratio of the seeded THD sigma to the kept variables' linear sigma (1.174 at slow). The worst point at slow then re-simulated at -80.69 dBc against -80.49 dBc.
    * - F65
      - The worstcase bench at slow stopped on sample_007 (3.186 V, 4.49 C), whose gain-1 operating point failed with 'timestep too small' at node xdut.xctrl._03_ of the gate netlist.
      - ngspice's operating point does not converge at that one point. The same deck converges without the mismatch moves and at 4.6 C, and itl1=500, itl4=100, gmin=1e-11 and gminsteps=50 with srcsteps=50 did not help.
