@@ -3,6 +3,7 @@
 .include ../spice/pga_top.spice
 .include ../build/netlist/pga_ctrl.spice
 .include pga_fixture.spice
+.include trim_zero.spice
 
 * ------------------------------------------------------------------------------
 * Fixed supplies, gain code 0, inputs at the top of their range

@@ -42,6 +42,7 @@ fi
   echo ".include $stdcells"
   echo ".include $root/spice/pga_top.spice"
   echo ".include $root/benches/pga_fixture.spice"
+  echo ".include $root/benches/trim_zero.spice"
   sed 1d "$deck"
 } > "$SIGNOFF_DIR/$name.sp"
 

@@ -3,6 +3,7 @@
 .include ../spice/pga_top.spice
 .include ../build/netlist/pga_ctrl.spice
 .include pga_fixture.spice
+.include trim_zero.spice
 
 * ------------------------------------------------------------------------------
 * Supplies, gain code 0 and inputs at half supply

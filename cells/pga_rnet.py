@@ -2,7 +2,7 @@
 # ==============================================================================
 # pga_rnet.py    Writes the gain network schematic pga_rnet.sch
 # ==============================================================================
-"""Type out cells/pga_rnet.sch, the two rppd strings and their tap switches.
+"""Type out cells/pga_rnet.sch, the rppd strings, their tap switches and the trim.
 
 Sizes and their reasons:
 
@@ -25,6 +25,36 @@ Sizes and their reasons:
   resistors and is not part of the switch figure.
 * Control inverters, NMOS 1 um / 0.45 um and PMOS 2 um / 0.4 um, static
   drive of the switch gates only.
+
+Gain trim. One 6-bit voltage-mode R-2R ladder a side has its legs switched
+between outp and outn, so its output sits at the output common mode plus
+vod c / 64 (string P) or minus it (string N). Each ladder output feeds the
+attenuator through R1, and R_O carries the attenuated voltage into the
+virtual ground as a current. The OTA outputs drive the legs at a low
+impedance, so no code loads the attenuator differently (failure F41).
+
+* Values. R = 200 kOhm, legs 2R, R_A = R + R1 = 400 kOhm, R_B = 57 kOhm
+  between ap and an, R_T = R_O = 400 kOhm. With R_O's load the divider is
+  alpha = (R_B/2 || R_O) / (R_A + R_B/2 || R_O) = 0.06236.
+* Nominal step, step(G) = alpha Rfb(G) / (32 R_T) with Rfb = 18.0, 24.0,
+  28.8, 32.0 and 33.88 kOhm: 0.00877, 0.01169, 0.01403, 0.01559 and
+  0.01651 % of gain at gains 1 to 16. The closed tap switch raises the step
+  by Ron / Rin, about 6 % at gain 16 and tt.
+* Ladder unit, rppd 0.5 um x 393.6 um, 200 kOhm. The contacts are 0.07 %
+  of it, so its temperature coefficient is the body's, 0.6 % over -40 to
+  85 C against the string unit's. Mismatch 1.5 % um / sqrt(W L) gives
+  0.11 % and smm_w, 0.01 um^1.5 / sqrt(L) over W, 0.10 %, so about 0.15 %
+  a unit. R_B is the same width, 0.5 um x 112 um.
+* The ladders load the outputs by about 1 MOhm differential, and the part
+  of it that changes with the code moves the gain through the loop's
+  finite gain by under 0.1 of a step at gain 16. With a 50 kOhm unit this
+  was 0.15 of a step (failure F42).
+* Leg switch, transmission gate NMOS 4 um / 0.45 um and PMOS 12 um / 0.4 um,
+  two fingers, about 1 kOhm at ss, 3.0 V and 85 C. In series with 400 kOhm
+  it moves the gain by less than 0.03 of a step. The termination has the
+  same gate, always closed, so every leg sees the same Ron.
+* Sign leg. trim5 is inverted before its leg, so the six pins low (as the
+  level shifters leave them with vdd_core absent) give the centre code.
 """
 
 import sys
@@ -41,7 +71,10 @@ PORTS = [
     ("ipin", "inp"), ("ipin", "inn"), ("iopin", "outp"), ("iopin", "outn"),
     ("iopin", "vgp"), ("iopin", "vgn"),
     ("ipin", "tap0"), ("ipin", "tap1"), ("ipin", "tap2"), ("ipin", "tap3"),
-    ("ipin", "tap4"), ("iopin", "vdd"), ("iopin", "vss"),
+    ("ipin", "tap4"),
+    ("ipin", "trim0"), ("ipin", "trim1"), ("ipin", "trim2"), ("ipin", "trim3"),
+    ("ipin", "trim4"), ("ipin", "trim5"),
+    ("iopin", "vdd"), ("iopin", "vss"),
 ]
 
 # segments from the input pin, whole units and fractional group
@@ -49,7 +82,16 @@ SEGMENTS = [(5, "5/17"), (4, "12/17"), (8, None), (12, None), (15, None), (45, N
 TAP_AFTER_SEGMENT = [4, 3, 2, 1, 0, None]
 
 WIRE_LOADS = [("vgp", "30f"), ("vgn", "30f"), ("inp", "20f"), ("inn", "20f"),
-              ("outp", "20f"), ("outn", "20f")]
+              ("outp", "20f"), ("outn", "20f"), ("ap", "20f"), ("an", "20f")]
+
+# trim attenuator and ladders
+TRIM_W      = "0.5e-6"
+TRIM_UNIT_L = "393.6e-6"
+TRIM_RB_L   = "112e-6"
+TRIM_BITS   = 6
+TRIM_NMOS_W = "4u"
+TRIM_PMOS_W = "12u"
+TRIM_FINGERS = 2
 
 
 class Sheet:
@@ -68,10 +110,10 @@ class Sheet:
     def pin(self, kind, net, x, y):
         self.lines.append(f"C {{{kind}.sym}} {x} {y} 0 0 {{name=p_{net} lab={net}}}")
 
-    def resistor(self, name, x, y, plus, minus):
+    def resistor(self, name, x, y, plus, minus, w=UNIT_W, l=UNIT_L):
         self.lines.append(
-            f"C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 {{name={name} w={UNIT_W} "
-            f"l={UNIT_L} model=rppd body=vss spiceprefix=X b=0 m=1}}")
+            f"C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 {{name={name} w={w} "
+            f"l={l} model=rppd body=vss spiceprefix=X b=0 m=1}}")
         self.label(x, y - 30, plus)
         self.label(x, y + 30, minus)
 
@@ -214,12 +256,90 @@ def build_control(sheet, y0):
 
 
 # ------------------------------------------------------------------------------
+# Trim network
+# ------------------------------------------------------------------------------
+
+def build_trim_resistors(sheet, y0):
+    """One R-2R ladder a side, then the attenuator and R_O to each ground."""
+    x = 100
+
+    def unit(name, plus, minus, length=TRIM_UNIT_L):
+        nonlocal x
+        sheet.resistor(name, x, y0, plus, minus, TRIM_W, length)
+        x += 60
+
+    # ladders, legs of two units, series R of one
+    for side in ("p", "n"):
+        unit(f"R{side}term1", f"{side}term", f"{side}termm")
+        unit(f"R{side}term2", f"{side}termm", f"{side}lad0")
+        for bit in range(TRIM_BITS):
+            unit(f"R{side}leg{bit}a", f"{side}leg{bit}", f"{side}legm{bit}")
+            unit(f"R{side}leg{bit}b", f"{side}legm{bit}", f"{side}lad{bit}")
+            if bit < TRIM_BITS - 1:
+                unit(f"R{side}ser{bit}", f"{side}lad{bit}", f"{side}lad{bit + 1}")
+        x += 100
+    sheet.text("R-2R ladders, 200 kOhm unit of 0.5 um x 393.6 um. Each leg is\n"
+               "switched between outp and outn, which the OTA holds at low\n"
+               "impedance whatever the code.", 100, y0 + 50)
+
+    # plad5 - R1 - ap - R_B - an - R1 - nlad5, R_A = R + R1
+    unit("RAp", "plad5", "ap")
+    unit("RB", "ap", "an", TRIM_RB_L)
+    unit("RAn", "nlad5", "an")
+    unit("ROp1", "ap", "apo")
+    unit("ROp2", "apo", "vgp")
+    unit("ROn1", "an", "ano")
+    unit("ROn2", "ano", "vgn")
+    sheet.text("Attenuator R_A = R + R1 = 400 kOhm, R_B = 57 kOhm, and\n"
+               "R_O = 400 kOhm to each virtual ground.", x - 400, y0 + 50)
+
+
+def trim_gate(sheet, name, x, y, a, b, gate, gate_b):
+    """Transmission gate between a and b, closed while gate is high."""
+    sheet.mos("nmos", f"MN{name}", x, y, b, gate, a, "vss", TRIM_NMOS_W, "0.45u",
+              TRIM_FINGERS)
+    sheet.mos("pmos", f"MP{name}", x + 150, y, b, gate_b, a, "vdd", TRIM_PMOS_W, "0.4u",
+              TRIM_FINGERS)
+
+
+def build_trim_switches(sheet, y0):
+    """Each leg to the output of its side or to the other one."""
+    x = 100
+    for side, high, low in (("p", "outp", "outn"), ("n", "outn", "outp")):
+        for bit in range(TRIM_BITS):
+            leg = f"{side}leg{bit}"
+            trim_gate(sheet, f"{side}h{bit}", x, y0, high, leg, f"up{bit}", f"upb{bit}")
+            trim_gate(sheet, f"{side}l{bit}", x + 400, y0, low, leg, f"upb{bit}", f"up{bit}")
+            x += 800
+        # the termination gets a closed gate of its own, so every leg sees the same Ron
+        trim_gate(sheet, f"{side}t", x, y0, low, f"{side}term", "vdd", "vss")
+        sheet.text("Always closed. Matches the leg\nswitches' Ron in the termination.",
+                   x, y0 + 50)
+        x += 400
+
+
+def build_trim_control(sheet, y0):
+    """up is high while a leg sits on the high tap."""
+    x = 100
+    for bit in range(TRIM_BITS):
+        if bit < TRIM_BITS - 1:
+            inverter(sheet, f"t{bit}", x, y0, f"trim{bit}", f"upb{bit}")
+            inverter(sheet, f"u{bit}", x + 200, y0, f"upb{bit}", f"up{bit}")
+        else:
+            # trim5 is the sign, so all pins low (vdd_core absent) gives D = 32
+            inverter(sheet, f"t{bit}", x, y0, f"trim{bit}", f"up{bit}", note=
+                     "Sign bit inverted.\nAll trim pins low gives\nthe centre code.")
+            inverter(sheet, f"u{bit}", x + 200, y0, f"up{bit}", f"upb{bit}")
+        x += 450
+
+
+# ------------------------------------------------------------------------------
 # Sheet
 # ------------------------------------------------------------------------------
 
 def render():
     sheet = Sheet()
-    sheet.text("pga_rnet    Gain strings and tap switches", 0, -700, 0.5)
+    sheet.text("pga_rnet    Gain strings, tap switches and gain trim", 0, -700, 0.5)
     sheet.text("Generated by cells/pga_rnet.py. Edit the script, not this file.",
                0, -650, 0.3)
 
@@ -234,6 +354,10 @@ def render():
 
     build_switches(sheet, 450)
     build_control(sheet, 750)
+
+    build_trim_resistors(sheet, 1400)
+    build_trim_switches(sheet, 1650)
+    build_trim_control(sheet, 1950)
 
     x = 100
     for index, (net, value) in enumerate(WIRE_LOADS):

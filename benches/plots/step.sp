@@ -3,6 +3,7 @@
 .include ../../spice/pga_top.spice
 .include ../../build/netlist/pga_ctrl.spice
 .include ../pga_fixture.spice
+.include ../trim_zero.spice
 
 * ------------------------------------------------------------------------------
 * Supplies and gain code 3
