@@ -13,7 +13,7 @@ MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS    := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 
 .PHONY: all netlists layout model test signoff offset300 crossings screen clean \
-        model-parameters model-thd model-spectrum
+        model-parameters model-thd model-spectrum trim-steps
 
 all: netlists layout model
 
@@ -154,6 +154,15 @@ crossings: netlists layout
 	   signoff run -v sweeps/crossings.toml 2>&1; \
 	   echo "# exit $$?"; } > $(RECORDS)/crossings.txt
 	@tail -n 4 $(RECORDS)/crossings.txt
+
+# Gain at every trim code, at every gain and the three corners
+trim-steps: netlists layout
+	@mkdir -p $(RECORDS)
+	@{ echo "# Written by make trim-steps: signoff sim sweeps/trim_steps.toml trim_steps at tt, slow and fast, gains 1 to 16"; \
+	   signoff sim sweeps/trim_steps.toml trim_steps --corner tt,slow,fast \
+	     --at gain=1,2,4,8,16 -j 2 --out build/trim_steps 2>&1; \
+	   echo "# exit $$?"; } > $(RECORDS)/trim_steps.txt
+	@tail -n 4 $(RECORDS)/trim_steps.txt
 
 # Every mismatch candidate at the three corners, the reasons of those that the
 # worst-case search leaves out

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ==============================================================================
-# logic.sh    Runs the gain decoder testbenches on RTL and gates
+# logic.sh    Runs the gain and trim logic testbenches on RTL and gates
 # ==============================================================================
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)

@@ -22,6 +22,11 @@ export SDC_FILE            = $(FLOW_DIR)pga_ctrl.sdc
 export CORNERS           = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 
+# Timing-driven placement starts with remove_buffers, which takes out the six
+# trim buffers and leaves each trim pin wired straight to its legsel output,
+# so the routed block would differ from the simulated gates
+export GPL_TIMING_DRIVEN = 0
+
 # ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------

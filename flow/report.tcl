@@ -7,7 +7,7 @@ load_design 6_final.odb 6_final.sdc
 read_spef $::env(RESULTS_DIR)/6_final.spef
 
 # ------------------------------------------------------------------------------
-# Paths to every output, per corner
+# Paths to every output and from every input, per corner
 # ------------------------------------------------------------------------------
 
 set report [open $::env(REPORT_FILE) w]
@@ -18,6 +18,13 @@ foreach corner $::env(CORNERS) {
       puts $report "path $corner $delay $name"
       sta::redirect_string_begin
       report_checks -corner $corner -path_delay $delay -to $port -format end
+      puts $report [sta::redirect_string_end]
+    }
+    foreach port [get_ports -quiet [all_inputs]] {
+      set name [get_full_name $port]
+      puts $report "path $corner $delay $name"
+      sta::redirect_string_begin
+      report_checks -corner $corner -path_delay $delay -from $port -format end
       puts $report [sta::redirect_string_end]
     }
   }

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ==============================================================================
-# run.sh    Places and routes the gain decoder, prints its figures
+# run.sh    Places and routes the gain and trim logic, prints its figures
 # ==============================================================================
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -44,8 +44,8 @@ test -s "$design/6_final.odb" || fail "no 6_final.odb"
 }
 test -s "$work/slack.txt" || fail "no slack report"
 
-# One path header per corner, check and output, each followed by exactly one
-# slack line. An output that no path reaches is untimed and fails the run.
+# One path header per corner, check and port, each followed by exactly one
+# slack line. A port that no path reaches is untimed and fails the run.
 read -r paths setup hold untimed electrical < <(awk -v electrical=none '
   /^path / { if (open) untimed++; open = 1; delay = $3; paths++; next }
   open && /\((MET|VIOLATED)\)/ {
@@ -61,8 +61,8 @@ read -r paths setup hold untimed electrical < <(awk -v electrical=none '
       (hold == "" ? "none" : hold), untimed, electrical
   }' "$work/slack.txt")
 
-test "$paths" -eq 20 || fail "expected 20 path reports (2 corners, 2 checks, 5 outputs), got $paths"
-test "$untimed" -eq 0 || fail "$untimed of $paths output checks have no timed path"
+test "$paths" -eq 80 || fail "expected 80 path reports (2 corners, 2 checks, 11 outputs and 9 inputs), got $paths"
+test "$untimed" -eq 0 || fail "$untimed of $paths port checks have no timed path"
 test "$setup" != none && test "$hold" != none || fail "no slack in the report"
 test "$electrical" != none || fail "no electrical check in the report"
 

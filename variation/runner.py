@@ -28,6 +28,8 @@ FIGURES         = ("thd_dbc", "hd2_dbc", "hd3_dbc", "fund_vpp", "gain_error_pct"
 VALUE           = re.compile(r"^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 TEMPERATURE     = re.compile(r"Doing analysis at TEMP = ([-+\d.eE]+)")
 ERROR           = re.compile(r"^\s*error\b|\berror:|timestep too small|failed!", re.I)
+PINS            = ("gain0", "gain1", "gain2", "trim0", "trim1", "trim2", "trim3", "trim4",
+                   "trim5")
 STATISTICAL_LIBS = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib",
                     "cornerHBT.lib")
 
@@ -116,15 +118,20 @@ def deck(point, setup, header=None):
         "* operating point failed without it between -30 and 0 C",
         ".options method=gear reltol=1e-4 rshunt=1e12",
         "",
-        "xdut inp inn outp outn gain0 gain1 gain2 vdd vdd_core vss pga_top",
+        "xdut inp inn outp outn pin_gain0 pin_gain1 pin_gain2 pin_trim0 pin_trim1 pin_trim2",
+        "+ pin_trim3 pin_trim4 pin_trim5 vdd vdd_core vss pga_top",
         f"vvdd   vdd      0  {point.vdd:.6g}",
         f"vcore  vdd_core 0  {core:.6g}",
         "vvss   vss      0  0",
         "",
-        f"* Gain code 3 (gain {GAIN_THD})",
+        "* Gain and trim pins through kit cells on vdd_core, as in the fixture",
+        *[f"xdrv{pin} pin_{pin} {pin} vdd_core vss sg13g2_buf_1" for pin in PINS],
+        "",
+        f"* Gain code 3 (gain {GAIN_THD}), trim code 0",
         f"vgain0 gain0    0  {core:.6g}",
         f"vgain1 gain1    0  {core:.6g}",
         "vgain2 gain2    0  0",
+        *[f"v{pin} {pin}    0  0" for pin in PINS if pin.startswith("trim")],
         "",
         "* Sources behind 50 Ohm a side, load across the outputs",
         f"vcm    cm       0  {cm:.6g}",
