@@ -13,7 +13,7 @@ MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS    := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 
 .PHONY: all netlists layout model test signoff offset300 crossings screen clean \
-        model-parameters model-thd model-spectrum
+        model-parameters model-thd model-spectrum trim-plot
 
 all: netlists layout model
 
@@ -192,6 +192,19 @@ model-spectrum: model
 	     --folder build/model/spectrum 2>&1; \
 	   echo "# exit $$?"; } > $(RECORDS)/model_spectrum.txt
 	@tail -n 4 $(RECORDS)/model_spectrum.txt
+
+# ------------------------------------------------------------------------------
+# Gain trim
+# ------------------------------------------------------------------------------
+
+# Nominal run of the trim bench at tt, whose sweep of every code and gain is
+# plotted into the datasheet
+TRIM_PLOT_RUN := signoff sim signoff/pga.toml trim --corner tt --samples 0 -j 2 --out build/trim_plot
+
+trim-plot: netlists layout
+	$(TRIM_PLOT_RUN)
+	$(PYTHON) tools/trim_plot.py build/trim_plot/spec/trim/tt/trim/trim_sweep.txt \
+	  doc/pga_trim_codes.png --source "$(TRIM_PLOT_RUN)"
 
 clean:
 	rm -rf build
