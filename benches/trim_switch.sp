@@ -21,6 +21,10 @@ vsrcn srcn 0 {vdd / 2 - 0.5}
 
 .csparam vdd_half = {vdd / 2}
 
+* Attenuation from a ladder output to ap or an, R_O's load included, from
+* the values in cells/pga_rnet.py
+.csparam alpha = 0.06236
+
 * ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
@@ -61,14 +65,32 @@ while k < 6
   let k = k + 1
 end
 
+* The tap selector of gain code 0 carries R_O's current into tap 0. A step
+* raises ap by alpha vod / 64 and lowers an by as much, so the selector's
+* drop, in steps, is its share of the trim point against the tap.
+let sel_p = v(xdut.xrnet.ptrim) - v(xdut.xrnet.ptap0)
+let sel_n = v(xdut.xrnet.ntrim) - v(xdut.xrnet.ntap0)
+let drop = abs(sel_p)
+if drop > drop_max
+  let drop_max = drop
+end
+let drop = abs(sel_n)
+if drop > drop_max
+  let drop_max = drop
+end
+let select_p_steps = -64 * sel_p / (alpha * vod)
+let select_n_steps = 64 * sel_n / (alpha * vod)
+
 * A step raises string P's ladder by vod / 64 and lowers string N's
-let shift_p_steps = 64 * (sum_p - ideal_p) / vod
-let shift_n_steps = 64 * (ideal_n - sum_n) / vod
+let shift_p_steps = 64 * (sum_p - ideal_p) / vod + select_p_steps
+let shift_n_steps = 64 * (ideal_n - sum_n) / vod + select_n_steps
 let shift_steps = (shift_p_steps + shift_n_steps) / 2
 let shift_abs_steps = abs(shift_steps)
 let drop_max_uv = 1e6 * drop_max
 echo "vod_v = $&vod"
 echo "drop_max_uv = $&drop_max_uv"
+echo "select_p_steps = $&select_p_steps"
+echo "select_n_steps = $&select_n_steps"
 echo "shift_p_steps = $&shift_p_steps"
 echo "shift_n_steps = $&shift_n_steps"
 echo "shift_steps = $&shift_steps"

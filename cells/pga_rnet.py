@@ -29,8 +29,8 @@ Sizes and their reasons:
 Gain trim. One 6-bit voltage-mode R-2R ladder a side has its legs switched
 between outp and outn, so its output sits at the output common mode plus
 vod c / 64 (string P) or minus it (string N). Each ladder output feeds the
-attenuator through R1, and R_O carries the attenuated voltage into the
-virtual ground as a current. The OTA outputs drive the legs at a low
+attenuator through R1, and R_O carries the attenuated voltage as a current
+into the tap that the gain code selects. The OTA outputs drive the legs at a low
 impedance, so no code loads the attenuator differently (failure F41).
 
 * Values. R = 200 kOhm, legs 2R, R_A = R + R1 = 400 kOhm, R_B = 57 kOhm
@@ -53,6 +53,15 @@ impedance, so no code loads the attenuator differently (failure F41).
   two fingers, about 1 kOhm at ss, 3.0 V and 85 C. In series with 400 kOhm
   it moves the gain by less than 0.03 of a step. The termination has the
   same gate, always closed, so every leg sees the same Ron.
+* Tap selector. R_O ends on a trim point that a selector of twice the leg
+  switch's size (NMOS 8 um, PMOS 24 um, four fingers) joins to the tap of
+  the gain code, gated by close0..4 as
+  the tap switches are. The trim current then enters the string at the tap
+  and never flows through the tap switch, whose 110 to 221 Ohm would scale
+  the step by Ron / (Rin || Rfb), 5 % at gain 16, and move the gain at code
+  -32 by up to 0.6 of a step between 27 C, 3.3 V and the supply and
+  temperature ends (failure F49). In series with 400 kOhm the selector's
+  Ron moves it by under a tenth of a step at either end of the code.
 * Sign leg. trim5 is inverted before its leg, so the six pins low (as the
   level shifters leave them with vdd_core absent) give the centre code.
 """
@@ -82,7 +91,8 @@ SEGMENTS = [(5, "5/17"), (4, "12/17"), (8, None), (12, None), (15, None), (45, N
 TAP_AFTER_SEGMENT = [4, 3, 2, 1, 0, None]
 
 WIRE_LOADS = [("vgp", "30f"), ("vgn", "30f"), ("inp", "20f"), ("inn", "20f"),
-              ("outp", "20f"), ("outn", "20f"), ("ap", "20f"), ("an", "20f")]
+              ("outp", "20f"), ("outn", "20f"), ("ap", "20f"), ("an", "20f"),
+              ("ptrim", "20f"), ("ntrim", "20f")]
 
 # trim attenuator and ladders
 TRIM_W      = "0.5e-6"
@@ -287,19 +297,21 @@ def build_trim_resistors(sheet, y0):
     unit("RB", "ap", "an", TRIM_RB_L)
     unit("RAn", "nlad5", "an")
     unit("ROp1", "ap", "apo")
-    unit("ROp2", "apo", "vgp")
+    unit("ROp2", "apo", "ptrim")
     unit("ROn1", "an", "ano")
-    unit("ROn2", "ano", "vgn")
+    unit("ROn2", "ano", "ntrim")
     sheet.text("Attenuator R_A = R + R1 = 400 kOhm, R_B = 57 kOhm, and\n"
-               "R_O = 400 kOhm to each virtual ground.", x - 400, y0 + 50)
+               "R_O = 400 kOhm to each trim point.", x - 400, y0 + 50)
 
 
-def trim_gate(sheet, name, x, y, a, b, gate, gate_b):
+def trim_gate(sheet, name, x, y, a, b, gate, gate_b, scale=1):
     """Transmission gate between a and b, closed while gate is high."""
-    sheet.mos("nmos", f"MN{name}", x, y, b, gate, a, "vss", TRIM_NMOS_W, "0.45u",
-              TRIM_FINGERS)
-    sheet.mos("pmos", f"MP{name}", x + 150, y, b, gate_b, a, "vdd", TRIM_PMOS_W, "0.4u",
-              TRIM_FINGERS)
+    nmos_w = f"{scale * float(TRIM_NMOS_W[:-1]):g}u"
+    pmos_w = f"{scale * float(TRIM_PMOS_W[:-1]):g}u"
+    sheet.mos("nmos", f"MN{name}", x, y, b, gate, a, "vss", nmos_w, "0.45u",
+              scale * TRIM_FINGERS)
+    sheet.mos("pmos", f"MP{name}", x + 150, y, b, gate_b, a, "vdd", pmos_w, "0.4u",
+              scale * TRIM_FINGERS)
 
 
 def build_trim_switches(sheet, y0):
@@ -316,6 +328,14 @@ def build_trim_switches(sheet, y0):
         sheet.text("Always closed. Matches the leg\nswitches' Ron in the termination.",
                    x, y0 + 50)
         x += 400
+
+        # trim point to the selected tap, beside the tap switch
+        for tap in range(5):
+            trim_gate(sheet, f"{side}s{tap}", x, y0, f"{side}trim", f"{side}tap{tap}",
+                      f"close{tap}", f"closeb{tap}", scale=2)
+            x += 400
+        sheet.text("Tap selectors. The trim current enters the\n"
+                   "string at the tap, not through the tap switch.", x - 2000, y0 + 50)
 
 
 def build_trim_control(sheet, y0):
