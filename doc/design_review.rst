@@ -320,3 +320,61 @@ The drawn OTA and CMFB were read from their scripts, their GDS and their extract
      - The THD ball is widened by the ratio of the seeded sigma to the kept variables' linear sigma, and the bench prints ``thd_three_sigma_dbc`` beside ``thd_worst_point_dbc`` (failure F64).
      - worstcase bench at tt, slow and fast: at slow the worst point is -80.69 dBc against -80.49 dBc, ball 3.52 sigma (tt -84.79 against -87.08 dBc, fast -89.22 against -96.01 dBc). Run beside the previous search on one worker each, it took 116 runs and 2,272 CPU-s of ngspice against 115 runs and 2,308 CPU-s. Tests of the widening.
      - fixed, run
+   * - E5
+     - The gain pins were driven by ideal sources straight into the decoder's gates, with no source impedance.
+     - low
+     - benches/pga_fixture.spice drives every gain and trim pin through a kit buffer (sg13g2_buf_1) on vdd_core from the deck's nodes, and the worst-case and model decks do the same.
+     - Every bench. The function, dc, thd, loop and trim benches were run at tt with the buffers in place.
+     - fixed, run
+   * - E6, E7, E8, E12
+     - Centroid measure of the matched groups, current density of the output stacks, mirrored virtual-ground pins and one shared core subcircuit, as the review gives them.
+     - medium to low
+     - Not built yet.
+     - Listed in signoff/pending.
+     - open
+   * - E9, E10
+     - Input common-mode range, the skew corners, supply and common-mode rejection and the supply current at every corner, as the review gives them.
+     - medium
+     - Not built yet. They belong with the redesign of the input stage.
+     - Listed in signoff/pending.
+     - open
+
+6 Review of the gain trim
+=========================
+
+The gain trim (section 9 of the datasheet) was read by a reviewer who had no part in it, from cells/pga_rnet.py, the benches and the sign-off configuration at commit 54db00a, with short simulations at tt on the schematic. The reviewer found the values, the nominal steps, the range at gains 1 and 16, the step's temperature drift from the two rppd geometries (-48 ppm/K of the step), the ladder's mismatch (0.05 LSB of DNL at the MSB at 1 sigma), the power-up state, the level shifters' current (1.8 uA at most), the common-mode path (0.29 uA a side for a 0.25 V input common-mode shift) and the loads at the virtual grounds and outputs consistent. THD and the loop margins at the trim's ends, the slow and fast corners and the mismatch samples were not simulated in the review. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 23 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - T1
+     - The model decks (model/decks.py) and the loop-gain plot deck still wired pga_top, pga_ctrl and pga_rnet with their pins from before the trim, so the model bench stopped on "Too few parameters", model_gbw had no value and the ota_bias_half fault could only crash.
+     - high
+     - The decks wire the trim pins as the loop bench does, and model/pga.va has the trim pins and the trim's injection.
+     - Model bench at tt, slow and fast; the ota_bias_half fault in the sign-off run.
+     - fixed
+   * - T2
+     - R_O ended on the virtual ground, so the trim current flowed through the closed tap switch, and its 110 to 221 Ohm scaled the step by Ron / (Rin || Rfb), 5 % at gain 16. At tt, gain 16 and code -32 the trim's share of the gain moved by 0.41 of a step from 27 C and 3.3 V to 3.0 V, and by 0.62 of a step at 85 C and 3.0 V, against the tenth of a step allowed for a switch that carries the trim current.
+     - medium
+     - R_O ends on a trim point that a selector switch joins to the selected tap, gated as the tap switch is, so the tap switch carries no trim current (failure F49).
+     - Row ``trim_switch_shift``, which now counts the selector: 0.058 of a step at most (slow, 85 C, code 31), 0.025 at least, over tt, slow and fast at -40 and 85 C.
+     - fixed, run
+   * - T3
+     - The step, monotonicity and trimmed-error requirements had no row on the reviewed branch, and the planted ladder fault had no entry.
+     - medium
+     - The trim bench's rows ``trim_error``, ``trim_clipped``, ``trim_step_min`` and ``trim_step_max``, and the fault ``trim_legs_swapped`` against ``trim_step_min``.
+     - Trim bench at tt: steps 0.957 to 1.031 of nominal. With the fault applied the least step is -7.0 of nominal.
+     - fixed, run
+   * - T4
+     - The datasheet said that the tap switches carry no DC current, and the pin table had no trim pins.
+     - low
+     - Pin table and description corrected. After T2 the tap switches carry no trim current, and the selector carries it, with its common-mode part (0.29 uA a side for a 0.25 V input common-mode shift).
+     - Reading of the datasheet.
+     - fixed
