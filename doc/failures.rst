@@ -172,3 +172,31 @@ Each failure met while the PGA was designed is listed below with its cause and t
      - With the planted fault high_codes_gain16, ``make netlists`` stopped in tools/vlog2spice.py, so the fault could not be built.
      - The fault drives sel4 from gain2 alone, and Yosys writes that connection as an assign, for which the converter has no cell.
      - synth/pga_ctrl.ys maps direct connections to sg13g2_buf_1 (insbuf) and constants to tie cells (hilomap). The netlist of the decoder is unchanged.
+   * - F51
+     - In a probe of the trim bench (one ngspice process, tt, seed 7), ``alterparam`` and ``reset`` between two operating points at the same input gave outputs 2.2 mV apart, where a sample without mismatch repeated to 1e-10 V.
+     - ``reset`` parses the deck again, and the kit's statistical sections draw the mismatch anew, so the part under trim changed between its measurements.
+     - The trim bench never resets. Its sources are altered between the points of one dc sweep, which keeps the sample's draw for the whole run.
+   * - F52
+     - Each operating point of the whole PGA took 560 to 1000 Newton iterations of gmin stepping (about 3 s), and with a seeded header some failed gmin and source stepping, so one analysis a measurement would have cost about a minute a sample.
+     - Every new analysis starts from the initial junction guesses, not from the solution before it.
+     - One dc sweep of a counting source, paused after every point (``stop when`` and ``resume`` in pipe mode), so each point starts from the one before. Input level changes then take 4 or 5 iterations.
+   * - F53
+     - In that sweep every trim code change fell back to gmin stepping (550 to 990 iterations), even a change of the lowest bit alone.
+     - The code changed at the same point as the input, from -0.8 V to +0.8 V at the output, while the level shifters of the trim legs flipped.
+     - Each change of code or gain is made at zero input, and the two input levels follow. A code change then takes about 50 iterations.
+   * - F54
+     - Gain changes at zero input still fell back to gmin stepping (600 to 1400 iterations) in about half the cases, and the expensive pairs of gains differed between samples. A sample run took 15 to 18 CPU-s against an aim of about 8.
+     - Not found. Ramped gain pins (failing at the logic threshold), shunts from every node to ground during the change (failing on the way back) and an order of gains from one sample did not help.
+     - Not fixed. The run starts at gain 16, where its first operating point took about 400 iterations against 1000 at gain 1, measures the corner in a second temperature pass of the same sweep rather than a new analysis, and uses KLU. A sample run now takes 12 to 13 CPU-s on average and 20 at most.
+   * - F55
+     - A trim code changed with ``alter`` inside a running transient stopped with 'Timestep too small', and a 3 us level at gain 1 was still 0.53 mV from its DC value.
+     - The code step is abrupt at a time step of tens of ns, and the output settles to 1 ppm only after several microseconds.
+     - The transient was not used. The bench solves DC points (F52).
+   * - F56
+     - ``option temp`` sent between the points of a running sweep changed nothing: a resistor with tc1 = 0.01 still read its 27 C value.
+     - ngspice applies the temperature when an analysis starts.
+     - The corner's points are the second pass of a dc sweep with temperature as its outer variable. A thermometer in the deck (1 mA into 1 kOhm with tc1 = 0.01) is read at every point, and a point more than 0.01 C from its temperature fails the run.
+   * - F57
+     - The first reading of each sweep stopped with 'indexing a scalar', and ngspice printed 'Too many iterations without convergence' after points that had converged by gmin stepping.
+     - A vector of one point is a scalar in ngspice, and the message is left over from the direct iteration that failed before gmin stepping.
+     - The first point of each sweep is a start point that is not read. A point counts as solved only when the sweep's length and its counting source read back as expected, whatever ngspice printed.
