@@ -15,12 +15,16 @@ from dataclasses import dataclass, field
 from variation import noise, runner, spectrum
 from variation.worstcase import BenchError, environment
 
+from trim import procedure
+
 from . import decks, fit
 
 ROOT          = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OSDI          = os.path.join(ROOT, "build", "model", "pga.osdi")
 GAIN          = 8
 NOISE_GAIN    = 16
+TRIM_GAIN     = 16
+TRIM_CODES    = (-20, 20)
 OUTPUT_VPP    = 2.0
 FIT_VPP       = 1.0
 TRIAL_CUBIC   = 0.01
@@ -41,6 +45,9 @@ class Setup:
     osdi: str = OSDI
     top: str = os.path.join(ROOT, "spice", "pga_top.spice")
     logic: str = os.path.join(ROOT, "build", "netlist", "pga_ctrl.spice")
+    fixture: str = os.path.join(ROOT, "benches", "pga_fixture.spice")
+    trim_zero: str = os.path.join(ROOT, "benches", "trim_zero.spice")
+    trim_code: int = 0
     includes: list = field(default_factory=list)
 
 
@@ -162,7 +169,7 @@ def run(settings):
                   netlist=os.path.abspath(settings["SIGNOFF_NETLIST"]),
                   vdd=settings["SIGNOFF_VDD"], vdd_core=settings["SIGNOFF_VDD_CORE"],
                   temp=settings["SIGNOFF_TEMP"])
-    setup.includes = runner.standard_cells([setup.netlist, setup.logic])
+    setup.includes = runner.standard_cells([setup.netlist, setup.logic, setup.fixture])
     print(f"corner {settings['SIGNOFF_CORNER']}, {setup.vdd:g} V, vdd_core {setup.vdd_core:g} V, "
           f"{setup.temp:g} C")
 
@@ -210,6 +217,21 @@ def run(settings):
     if "noise_nv" not in noise_values:
         raise BenchError("model noise at 10 kHz not printed")
 
+    # Trim step of the model at gain 16 against the design equation
+    gains = {}
+    for code in TRIM_CODES:
+        trimmed = Setup(**{**setup.__dict__, "trim_code": code})
+        _, values = simulate(folder, f"model_trim_{code:+d}".replace("+", "p").replace("-", "m"),
+                             decks.model_gain(trimmed, parameters, TRIM_GAIN))
+        missing = [name for name in ("vod_high", "vid_high", "vod_low", "vid_low")
+                   if name not in values]
+        if missing:
+            raise BenchError(f"model gain at trim code {code}: {', '.join(missing)} not printed")
+        gains[code] = ((values["vod_high"] - values["vod_low"])
+                       / (values["vid_high"] - values["vid_low"]))
+    low, high = TRIM_CODES
+    trim_step = 100 * (gains[high] - gains[low]) / TRIM_GAIN / (high - low)
+
     print()
     print(f"model card: {decks.model_card(parameters)}")
     print()
@@ -239,6 +261,8 @@ def run(settings):
         "noise_g16_model_nv": noise_values["noise_nv"],
         "noise_delta_db":     abs(20 * math.log10(noise_values["noise_nv"] / checks["noise_g16_nv"])),
         "thd_delta_db":       abs(model["thd_dbc"] - transistor["thd_dbc"]),
+        "model_trim_step_g16_pct":   trim_step,
+        "nominal_trim_step_g16_pct": procedure.NOMINAL_STEP_PCT[TRIM_GAIN],
     })
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

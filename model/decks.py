@@ -2,6 +2,8 @@
 # decks.py    ngspice decks of the model bench
 # ==============================================================================
 
+from trim import procedure
+
 SOURCE_OHM   = 50
 LOAD_OHM     = 10e3
 LOAD_FARAD   = 5e-12
@@ -33,6 +35,22 @@ def code_of(gain):
 def gain_pins(gain, vdd_core):
     code = code_of(gain)
     return [f"vgain{bit} gain{bit} 0 {vdd_core * ((code >> bit) & 1):.6g}" for bit in range(3)]
+
+
+def trim_pins(code, vdd_core):
+    """Trim nodes at the two's complement bits of code."""
+    if not -32 <= code <= 31:
+        raise ValueError(f"trim code {code} is outside -32 to 31")
+    word = code + 64
+    return [f"vtrim{bit} trim{bit} 0 {vdd_core * ((word >> bit) & 1):.6g}" for bit in range(6)]
+
+
+PINS = [f"gain{bit}" for bit in range(3)] + [f"trim{bit}" for bit in range(6)]
+
+
+def pin_drivers():
+    """Each pin driven from its deck node through a kit buffer, as in the fixture."""
+    return [f"xdrv_{pin} pin_{pin} {pin} vdd_core vss sg13g2_buf_1" for pin in PINS]
 
 
 def input_peak(gain, vpp):
@@ -74,8 +92,9 @@ def transistor_thd(setup, gain, vpp):
         f"* PGA THD on transistors, gain {gain}, {vpp:g} Vpp",
         *transistor_includes(setup),
         f".include {setup.top}",
+        f".include {setup.fixture}",
+        f".include {setup.trim_zero}",
         "",
-        *fixture("xdut inp inn outp outn gain0 gain1 gain2 vdd vdd_core vss pga_top"),
         f"vvdd vdd 0 {setup.vdd:.6g}",
         f"vvddcore vdd_core 0 {setup.vdd_core:.6g}",
         *gain_pins(gain, setup.vdd_core),
@@ -104,9 +123,14 @@ def transistor_extract(setup, gain, noise_gain):
         f"* PGA model parameters from transistors, gain {gain}",
         *transistor_includes(setup),
         "",
-        "xctrl gain0 gain1 gain2 sel0 sel1 sel2 sel3 sel4 vdd_core vss pga_ctrl",
+        *pin_drivers(),
+        "xctrl " + " ".join(f"pin_{pin}" for pin in PINS)
+        + " sel0 sel1 sel2 sel3 sel4 legsel0 legsel1 legsel2 legsel3 legsel4 legsel5"
+        + " vdd_core vss pga_ctrl",
         *[f"xls{k} sel{k} tap{k} vdd vdd_core vss pga_lvlshift" for k in range(5)],
-        "xrnet inp inn outp outn vgp vgn tap0 tap1 tap2 tap3 tap4 vdd vss pga_rnet",
+        *[f"xlsl{k} legsel{k} leg{k} vdd vdd_core vss pga_lvlshift" for k in range(6)],
+        "xrnet inp inn outp outn vgp vgn tap0 tap1 tap2 tap3 tap4 leg0 leg1 leg2 leg3 leg4 leg5"
+        + " vdd vss pga_rnet",
         "xota vgp vgn otap otan cmc ib_ota vdd vss pga_ota",
         "xcmfb outp outn cmc ib_cmfb vdd vss pga_cmfb",
         "xbias ib_ota ib_cmfb vdd vss pga_bias",
@@ -122,6 +146,7 @@ def transistor_extract(setup, gain, noise_gain):
         f"vvdd vdd 0 {setup.vdd:.6g}",
         f"vvddcore vdd_core 0 {core:.6g}",
         *gain_pins(gain, core),
+        *trim_pins(0, core),
         "",
         ".control",
         "set numdgt=15",
@@ -186,7 +211,10 @@ def transistor_extract(setup, gain, noise_gain):
 # ------------------------------------------------------------------------------
 
 def model_card(parameters):
-    values = " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
+    """The fitted parameters with the trim network of the design equation."""
+    card = dict(parameters)
+    card.update({"trim_alpha": procedure.attenuation(), "trim_ohm": procedure.INJECTION_OHM})
+    values = " ".join(f"{name}={value:.9g}" for name, value in card.items())
     return f".model {MODEL_NAME} pga {values}"
 
 
@@ -200,9 +228,10 @@ def model_preamble(setup, parameters, title):
         "* harmonics far below -120 dBc at small amplitudes",
         f".options {MODEL_OPTIONS}",
         "",
-        *fixture(f"ndut inp inn outp outn gain0 gain1 gain2 vdd vdd_core vss {MODEL_NAME}"),
+        *fixture(f"ndut inp inn outp outn {' '.join(PINS)} vdd vdd_core vss {MODEL_NAME}"),
         f"vvdd vdd 0 {setup.vdd:.6g}",
         f"vvddcore vdd_core 0 {setup.vdd_core:.6g}",
+        *trim_pins(setup.trim_code, setup.vdd_core),
     ]
 
 
@@ -241,6 +270,37 @@ def model_noise(setup, parameters, gain):
         "set num_threads=1",
         "noise v(outp,outn) vsrcp dec 10 1k 100k",
         *NOISE_AT_10K,
+        "echo run_complete",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def model_gain(setup, parameters, gain):
+    """DC gain at the pins from +/-0.4 V / G a side, as the trim bench reads it."""
+    side = 0.4 / gain
+    half = setup.vdd / 2
+    lines = [
+        *model_preamble(setup, parameters, f"PGA model DC gain, gain {gain}, trim {setup.trim_code}"),
+        *gain_pins(gain, setup.vdd_core),
+        f"vsrcp srcp 0 dc {half + side:.9g}",
+        f"vsrcn srcn 0 dc {half - side:.9g}",
+        "",
+        ".control",
+        f"pre_osdi {setup.osdi}",
+        "set num_threads=1",
+        "set numdgt=15",
+        "op",
+        "let vod_high = v(outp) - v(outn)",
+        "let vid_high = v(inp) - v(inn)",
+        "print vod_high vid_high",
+        f"alter vsrcp dc = {half - side:.9g}",
+        f"alter vsrcn dc = {half + side:.9g}",
+        "op",
+        "let vod_low = v(outp) - v(outn)",
+        "let vid_low = v(inp) - v(inn)",
+        "print vod_low vid_low",
         "echo run_complete",
         ".endc",
         ".end",

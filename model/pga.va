@@ -5,11 +5,13 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module pga(inp, inn, outp, outn, gain0, gain1, gain2, vdd, vdd_core, vss);
+module pga(inp, inn, outp, outn, gain0, gain1, gain2, trim0, trim1, trim2, trim3, trim4,
+           trim5, vdd, vdd_core, vss);
 
     inout  inp, inn, outp, outn;
-    input  gain0, gain1, gain2, vdd, vdd_core, vss;
-    electrical inp, inn, outp, outn, gain0, gain1, gain2, vdd, vdd_core, vss;
+    input  gain0, gain1, gain2, trim0, trim1, trim2, trim3, trim4, trim5, vdd, vdd_core, vss;
+    electrical inp, inn, outp, outn, gain0, gain1, gain2, trim0, trim1, trim2, trim3, trim4,
+               trim5, vdd, vdd_core, vss;
 
     // OTA inputs (string taps), pole states and the input noise node
     electrical vgp, vgn, first, second, noise;
@@ -20,6 +22,10 @@ module pga(inp, inn, outp, outn, gain0, gain1, gain2, vdd, vdd_core, vss);
 
     // Feedback network
     parameter real string_ohm         = 36e3  from (0:inf);
+
+    // Gain trim: share of the output at the attenuator, R_T into each virtual ground
+    parameter real trim_alpha         = 0.06236 from [0:1);
+    parameter real trim_ohm           = 400e3 from (0:inf);
 
     // OTA with its load
     parameter real dc_gain_db         = 97    from (0:200);
@@ -34,6 +40,7 @@ module pga(inp, inn, outp, outn, gain0, gain1, gain2, vdd, vdd_core, vss);
     parameter real flicker_exponent   = 1     from (0:3);
 
     real code, gain, r_in, r_fb, dc_gain, white, y, vod, vcm;
+    real trim, half_core, ladder_cm, ladder_p, ladder_n;
 
     analog begin
 
@@ -54,6 +61,26 @@ module pga(inp, inn, outp, outn, gain0, gain1, gain2, vdd, vdd_core, vss);
         I(vgp, outn) <+ white_noise(4 * `P_K * $temperature / r_fb, "string");
         I(inn, vgn)  <+ white_noise(4 * `P_K * $temperature / r_in, "string");
         I(vgn, outp) <+ white_noise(4 * `P_K * $temperature / r_fb, "string");
+
+        // Trim code, two's complement with trim5 the sign, 0 with vdd_core absent
+        half_core = V(vdd_core, vss) / 2;
+        trim = (V(trim0, vss) > half_core ? 1 : 0)
+             + (V(trim1, vss) > half_core ? 2 : 0)
+             + (V(trim2, vss) > half_core ? 4 : 0)
+             + (V(trim3, vss) > half_core ? 8 : 0)
+             + (V(trim4, vss) > half_core ? 16 : 0)
+             - (V(trim5, vss) > half_core ? 32 : 0);
+
+        // Each ladder sits at the output common mode plus or minus vod trim / 64,
+        // the attenuator passes trim_alpha of that, and R_T carries it into the
+        // virtual ground: a step of trim_alpha r_fb / (32 trim_ohm) of the gain
+        ladder_cm = (V(outp, vss) + V(outn, vss)) / 2;
+        ladder_p  = ladder_cm + trim_alpha * V(outp, outn) * trim / 64;
+        ladder_n  = ladder_cm - trim_alpha * V(outp, outn) * trim / 64;
+        I(vgp, vss) <+ (V(vgp, vss) - ladder_p) / trim_ohm;
+        I(vgn, vss) <+ (V(vgn, vss) - ladder_n) / trim_ohm;
+        I(vgp, vss) <+ white_noise(4 * `P_K * $temperature / trim_ohm, "trim");
+        I(vgn, vss) <+ white_noise(4 * `P_K * $temperature / trim_ohm, "trim");
 
         // Input noise as a voltage across a 1 Ohm node
         white = pow(noise_white_nv * 1e-9, 2);

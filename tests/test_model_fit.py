@@ -146,6 +146,20 @@ def test_cubic_scales_with_hd3():
         fit.scale_cubic(0.01, float("nan"), -96.0)
 
 
+def test_trim_pins_follow_the_twos_complement_code():
+    assert decks.trim_pins(5, 1.2) == ["vtrim0 trim0 0 1.2", "vtrim1 trim1 0 0", "vtrim2 trim2 0 1.2",
+                                       "vtrim3 trim3 0 0", "vtrim4 trim4 0 0", "vtrim5 trim5 0 0"]
+    assert [line.split()[-1] for line in decks.trim_pins(-1, 1.2)] == ["1.2"] * 6
+    assert [line.split()[-1] for line in decks.trim_pins(-32, 1.2)] == ["0"] * 5 + ["1.2"]
+    with pytest.raises(ValueError):
+        decks.trim_pins(32, 1.2)
+
+
+def test_model_card_carries_the_trim_of_the_design_equation():
+    card = decks.model_card({"string_ohm": 36e3})
+    assert "trim_alpha=0.0623" in card and "trim_ohm=400000" in card
+
+
 def test_gain_pins_follow_the_code():
     assert decks.gain_pins(8, 1.2) == ["vgain0 gain0 0 1.2", "vgain1 gain1 0 1.2",
                                        "vgain2 gain2 0 0"]
