@@ -65,6 +65,9 @@ The pins of the SPICE top cell pga_top (spice/pga_top.spice) are listed below.
    * - gain0, gain1, gain2
      - input, 1.2 V
      - Code k selects gain 2^k (k = 0 to 4). Codes 5 to 7 select gain 1. Always driven.
+   * - trim0 to trim5
+     - input, 1.2 V
+     - Trim code, two's complement with trim5 the sign (section 8). Code 0 with vdd_core absent. Always driven.
    * - vdd
      - supply
      - Analog supply
@@ -516,7 +519,227 @@ The project's own measure of the kit's latch-up rule (LU.b, 20 um) gives at most
 
    pga_cmfb, same layers. Run: ``make plots`` (tools/layout_png.py on build/gds/pga_cmfb.gds).
 
-8 Open items
+8 Gain trim
+===========
+
+Each gain can be trimmed by a 6-bit code on pins trim0 to trim5. In pga_rnet one R-2R ladder a side has its legs switched between outp and outn, so that its output sits at the output common mode plus (string P) or minus (string N) vod c / 64. An attenuator passes alpha = 0.06236 of this voltage, and R_T = 400 kOhm carries it into the virtual ground as a current. Each code therefore moves the gain by a step of alpha Rfb(G) / (32 R_T), where Rfb(G) is the feedback part of the string. The code is two's complement, c = -32 trim5 + 16 trim4 + 8 trim3 + 4 trim2 + 2 trim1 + trim0, from -32 to 31. Code 0 leaves the gain untrimmed, a positive code raises it, and with vdd_core absent the trim is at code 0. The microcontroller stores one code for each gain and drives the code of the gain that it selects.
+
+The steps are listed below. The nominal step comes from the design equation and is the one that the procedure uses (trim/procedure.py). The least and largest steps and the range come from the sweep of every code in the trim bench's nominal run at tt (``make trim-plot`` on commit 29e7178). The closed tap switch adds to the input part of the string, so the steps at gain 16 are up to 9.5 % above nominal.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 16 20 20 20
+
+   * - Gain
+     - Rfb(G)
+     - Nominal step
+     - Least and largest step
+     - Error at code -32
+     - Error at code 31
+   * - 1
+     - 18.0 kOhm
+     - 0.00877 %
+     - 0.00869 to 0.00897 %
+     - -0.287 %
+     - +0.273 %
+   * - 2
+     - 24.0 kOhm
+     - 0.01169 %
+     - 0.01161 to 0.01201 %
+     - -0.383 %
+     - +0.365 %
+   * - 4
+     - 28.8 kOhm
+     - 0.01403 %
+     - 0.01406 to 0.01454 %
+     - -0.463 %
+     - +0.439 %
+   * - 8
+     - 32.0 kOhm
+     - 0.01559 %
+     - 0.01570 to 0.01646 %
+     - -0.526 %
+     - +0.490 %
+   * - 16
+     - 33.88 kOhm
+     - 0.01651 %
+     - 0.01681 to 0.01808 %
+     - -0.581 %
+     - +0.522 %
+
+.. figure:: pga_trim_codes.png
+
+   Gain error against trim code at every gain, tt, 3.3 V and 27 C, extracted core, with the band of +/-0.05 %. Run: ``make trim-plot``, which runs ``signoff sim signoff/pga.toml trim --corner tt --samples 0 -j 2 --out build/trim_plot`` and plots its sweep record with tools/trim_plot.py.
+
+8.1 Production procedure
+------------------------
+
+The procedure runs at 27 C with vdd at 3.3 V and vdd_core at 1.2 V, one gain at a time. The inputs are driven through 50 Ohm a side, and both differences are read at the pins, so the offset of the part and of the tester cancels and the gain is referred to the pins as in the dc bench. The steps for gain G are listed below, with s(G) the nominal step of the table above and rounding of halves away from zero.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 24 22 26
+
+   * - Step
+     - Condition
+     - Input
+     - Measurement
+     - Formula
+   * - 1
+     - Gain G, trim code 0
+     - inp and inn at VDD/2 +/- 0.4 V / G, first one sign, then the other (+/-0.8 V / G differential)
+     - Vid and Vod at the pins at each level (Vid+, Vod+, Vid-, Vod-)
+     - e0 = 100 ((Vod+ - Vod-) / (Vid+ - Vid-) / G - 1) %
+   * - 2
+     - None
+     - None
+     - None
+     - c1 = round(-e0 / s(G)), limited to -32 to 31
+   * - 3
+     - Gain G, trim code c1
+     - As step 1
+     - As step 1
+     - e1 by the formula of step 1
+   * - 4
+     - None
+     - None
+     - None
+     - c = c1 + d with d = round(-e1 / s(G)) limited to -1 to +1. A value of c1 + d outside -32 to 31 is stored at the end of the range and the part is reported as clipped.
+   * - 5
+     - None
+     - None
+     - None
+     - Store c as the code of gain G
+
+A part therefore takes 10 measurements (two at each of the five gains). Each measurement sets two input levels and reads the differential input and output at each, so a part takes 20 DC input settings and 40 differential voltage readings, and 5 codes are stored.
+
+The tester must read each gain error to within 0.01 % at 3 sigma. An error in the reading of step 3 moves the stored code and adds to the trimmed error almost one for one, and the worst trimmed error of the bench below is 0.032 % at 3 sigma, which leaves 0.018 % of the 0.05 % limit. Each of the two differences must then be read to within 50 ppm, as listed below. A scale error that the two readings share (one meter on one range) cancels in the ratio, and otherwise each range's scale error counts against these figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 22 22 22
+
+   * - Gain
+     - Vid+ - Vid-
+     - Accuracy of Vid+ - Vid-
+     - Vod+ - Vod-
+     - Accuracy of Vod+ - Vod-
+   * - 1
+     - 1.6 V
+     - 80 uV
+     - 1.6 V
+     - 80 uV
+   * - 2
+     - 0.8 V
+     - 40 uV
+     - 1.6 V
+     - 80 uV
+   * - 4
+     - 0.4 V
+     - 20 uV
+     - 1.6 V
+     - 80 uV
+   * - 8
+     - 0.2 V
+     - 10 uV
+     - 1.6 V
+     - 80 uV
+   * - 16
+     - 0.1 V
+     - 5 uV
+     - 1.6 V
+     - 80 uV
+
+8.2 Trimmed gain error
+----------------------
+
+The trim bench (``python3 -m trim.bench``, a command bench of signoff/pga.toml) runs the procedure of section 8.1 on each seeded sample at 27 C, 3.3 V and the corner's process, then reads every gain's error with the stored codes at the corner's own supply and temperature, so the drift of a trim made at room temperature is part of the figure. Each sample stays in one ngspice process, in one dc sweep paused after every point, because a reset draws the mismatch anew. The nominal run also sweeps every code at every gain for the step rows. The bench's rows are listed below. Every figure comes from ``signoff sim signoff/pga.toml trim --corner CORNER --samples 30 -j 2 --out build/sim_trim_CORNER`` on commit 7cf02fe, with the extracted OTA and CMFB, and each row was met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 17 17
+
+   * - Row
+     - Limit
+     - tt
+     - slow
+     - fast
+   * - Gain error after trim, worst of gains 1 to 16, 3 sigma of 30 samples (trim_error)
+     - within 0.05 %
+     - 0.0187 %
+     - 0.0209 %
+     - -0.0319 %
+   * - Least and greatest of the 30 samples
+     -
+     - -0.0091 to +0.0082 %
+     - -0.0044 to +0.0180 %
+     - -0.0288 to -0.0040 %
+   * - Clipped codes, every sample (trim_clipped)
+     - none
+     - 0
+     - 0
+     - 0
+   * - Least step over its nominal step (trim_step_min, tt)
+     - at least 0.5
+     - 0.990
+     - 0.988
+     - 0.991
+   * - Largest step over its nominal step (trim_step_max, tt)
+     - at most 1.5
+     - 1.095
+     - 1.097
+     - 1.114
+   * - CPU time a sample, mean and greatest
+     -
+     - 13.1 s, 23.2 s
+     - 12.4 s, 20.1 s
+     - 12.8 s, 19.8 s
+   * - CPU time of the nominal run with its sweep
+     -
+     - 65 s
+     - 85 s
+     - 53 s
+
+The step rows run at tt in a sign-off. The slow and fast columns come from the nominal runs of the same commands, in which ``--corner`` sets the corner of every row. The 3-sigma figure is taken about the mean. At fast the trimmed errors all fall below zero, because the gain at 85 C and 3.6 V is lower than at 27 C, by 0.015 % on average at gain 16. The same runs print every gain's figures, whose spread (the mean's magnitude plus three sigma) is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 22 22 22
+
+   * - Gain
+     - Untrimmed at 27 C
+     - Trimmed, tt
+     - Trimmed, slow
+     - Trimmed, fast
+   * - 1
+     - 0.141 %
+     - 0.0080 %
+     - 0.0083 %
+     - 0.0104 %
+   * - 2
+     - 0.146 %
+     - 0.0119 %
+     - 0.0124 %
+     - 0.0144 %
+   * - 4
+     - 0.170 %
+     - 0.0132 %
+     - 0.0145 %
+     - 0.0173 %
+   * - 8
+     - 0.268 %
+     - 0.0147 %
+     - 0.0171 %
+     - 0.0235 %
+   * - 16
+     - 0.348 %
+     - 0.0141 %
+     - 0.0201 %
+     - 0.0324 %
+
+The untrimmed column is the procedure's first reading on the tt samples. The stored codes lay between -13 and +18 at every corner, so the range keeps 13 codes in hand at gain 16. The behavioural model takes the trim pins and the same equation, and its step at gain 16 is 0.01650 % against the nominal 0.01651 % (model bench at tt, ``signoff sim signoff/pga.toml model --corner tt -j 2`` on the tree of commit 29e7178, where model_thd_g8 gave 0.71 dB and model_gbw 18.30 MHz).
+
+9 Open items
 ============
 
 The items below are not met or not built, and stand in signoff/pending.
@@ -531,5 +754,5 @@ The items below are not met or not built, and stand in signoff/pending.
      - 33.2 nV/rtHz at fast against 25 nV/rtHz (noise bench). One sizing attempt of the sinks gave 31.6 nV/rtHz and cut the common-mode margin to 54.5 deg. The input pair needs new compensation. The stretch row gates nothing.
    * - THD mismatch samples in ``signoff sim``
      - ``signoff sim`` runs mismatch samples of the thd bench without the gain of the rows, so every sample stops on an undefined parameter. The worstcase bench's 16 seeded samples of the kit's statistical sections stand in for a THD mismatch run.
-   * - Gain-error trim
-     - The trim and its production procedure are later work.
+   * - CPU time of the trim bench
+     - 12 to 13 CPU-s a seeded sample on average (7 to 23) against an aim of about 8, because about half of the gain changes in its dc sweep fall back to gmin stepping (failure F54). Its 91 runs add about 21 CPU-minutes to a sign-off run.

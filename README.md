@@ -84,7 +84,7 @@ make test
 
 `make signoff` builds every netlist from source (xschem for the leaf cells, Yosys and tools/vlog2spice.py for the logic), draws the core (Magic), and runs `signoff run signoff/pga.toml`. The project needs the `signoff` command, which judges every row of the specification against the benches under benches/ at the tt, slow and fast corners and over mismatch. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item stands in signoff/pending, which CI prints. `make test` runs the Python tests (pytest) of the measurement and search code, the netlist converter and the kit-rule measure. `.ci/run` installs what it uses and runs both.
 
-Longer sweeps are make targets whose output is recorded under doc/records/: `make offset300` for the 300-sample offset run, `make crossings` for the shortest benches at the crossings of the ranges, `make screen` for the mismatch screen of every candidate, and `make model-thd` and `make model-spectrum` for the model's records (section 7).
+Longer sweeps are make targets whose output is recorded under doc/records/: `make offset300` for the 300-sample offset run, `make crossings` for the shortest benches at the crossings of the ranges, `make screen` for the mismatch screen of every candidate, and `make model-thd` and `make model-spectrum` for the model's records (section 7). `make trim-plot` plots the gain error against trim code into doc/pga_trim_codes.png (section 9).
 
 ## 4 Pins
 
@@ -126,7 +126,7 @@ pga_ota and pga_cmfb are drawn by one Magic Tcl script each under layout/, which
 
 ## 7 Behavioural model
 
-model/pga.va is a Verilog-A model of the whole amplifier with the pins of pga_top. `make model` compiles it with OpenVAF to build/model/pga.osdi, which ngspice loads with `pre_osdi`. The gain code is read from gain0 to gain2 against half of vdd_core, and it sets the tap of two 36 kOhm strings of ideal resistors with their thermal noise. The closed-loop gain, its error and its bandwidth therefore come from the model's own feedback. The OTA is a voltage gain with two poles and an input noise source, followed by a cubic of the differential output and an output common mode at VDD/2 plus an offset. Its parameters are listed below.
+model/pga.va is a Verilog-A model of the whole amplifier with the pins of pga_top, the trim pins included. `make model` compiles it with OpenVAF to build/model/pga.osdi, which ngspice loads with `pre_osdi`. The gain code is read from gain0 to gain2 against half of vdd_core, and it sets the tap of two 36 kOhm strings of ideal resistors with their thermal noise. The closed-loop gain, its error and its bandwidth therefore come from the model's own feedback. The trim code is read from trim0 to trim5 in the same way, and each ladder's injection into its virtual ground is a source at the output common mode plus or minus trim_alpha vod c / 64 behind trim_ohm, which the model bench sets from the design equation of trim/procedure.py. Its step at gain 16 is 0.01650 % against the nominal 0.01651 % (model bench at tt on the tree of commit 29e7178). The OTA is a voltage gain with two poles and an input noise source, followed by a cubic of the differential output and an output common mode at VDD/2 plus an offset. Its parameters are listed below.
 
 | Parameter | Meaning | tt |
 |---|---|---|
@@ -183,7 +183,23 @@ The figures of the routed decoder are listed below. They come from `signoff sim 
 | Cell area | 131 um2 (73 um2 without the port buffers) | |
 | Decoder delay, gain pin to select | 0.65 ns at most | slow |
 
-## 9 Notes
+## 9 Gain trim
+
+Each gain is trimmed by a 6-bit two's complement code on trim0 to trim5 (1.2 V pins, trim5 the sign), c = -32 trim5 + 16 trim4 + 8 trim3 + 4 trim2 + 2 trim1 + trim0. Code 0 leaves the gain untrimmed, a positive code raises it, and with vdd_core absent the trim is at code 0. One step is alpha Rfb(G) / (32 R_T) of the gain: 0.00877, 0.01169, 0.01403, 0.01559 and 0.01651 % at gains 1 to 16. The microcontroller stores one code for each gain and drives the code of the gain that it selects.
+
+The production procedure (trim/procedure.py, datasheet section 8.1) runs at 27 C, 3.3 V and vdd_core 1.2 V. For each gain it reads the differential input and output at the pins for +/-0.4 V / G a side at code 0, computes the gain error and a code from the nominal step, reads again at that code and moves the code by at most one step. A code beyond -32 to 31 is stored at the end of the range and reported as clipped. A part takes 10 measurements, and the tester must read each gain error to within 0.01 % at 3 sigma.
+
+The trim bench (`python3 -m trim.bench`) runs the procedure on each seeded sample and reads the stored codes at the corner's own supply and temperature. Its results are listed below, from `signoff sim signoff/pga.toml trim --corner CORNER --samples 30 -j 2` on commit 7cf02fe, extracted core.
+
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Gain error after trim, 3 sigma of 30 samples | within 0.05 % | 0.0187 % | 0.0209 % | -0.0319 % |
+| Clipped codes | none | 0 | 0 | 0 |
+| Least and largest step over nominal (tt rows) | 0.5 to 1.5 | 0.990, 1.095 | 0.988, 1.097 | 0.991, 1.114 |
+
+A sample takes 12 to 13 CPU-s on average, which stands in signoff/pending against an aim of about 8. `make trim-plot` runs the nominal tt run and plots its sweep of every code into doc/pga_trim_codes.png.
+
+## 10 Notes
 
 - Each bias output sinks about 10 uA at tt. The current goes as 1/(mu R^2), so it is lowest at the crossing of ff, res wcs and -40 C, where the voltage across the bias resistor in the operating point of `make crossings` gives about 6.6 uA.
 - The level shifter's input inverter uses sg13_lv devices on vdd_core, because they keep about 0.6 V of overdrive at 1.08 V. Each shifter draws about 0.3 uA from VDD while its output is high.
