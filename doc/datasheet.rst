@@ -737,6 +737,8 @@ The step rows run at tt in a sign-off. The slow and fast columns come from the n
      - 0.0201 %
      - 0.0324 %
 
+The step rows catch a ladder whose steps are not monotonic. On a copy of commit 27962bf with the planted fault tests/faults/trim_legs_swapped.patch applied (legs 3 and 4 of one ladder on each other's rungs) and ``make netlists`` run, the nominal run at tt gave a least step ratio of -7.45 and a largest of 5.37, so both step rows missed, while its trimmed error at codes 0 and 1 stayed at 0.0070 %.
+
 The untrimmed column is the procedure's first reading on the tt samples. The stored codes lay between -13 and +18 at every corner, so the range keeps 13 codes in hand at gain 16. The behavioural model takes the trim pins and the same equation, and its step at gain 16 is 0.01650 % against the nominal 0.01651 % (model bench at tt, ``signoff sim signoff/pga.toml model --corner tt -j 2`` on the tree of commit 29e7178, where model_thd_g8 gave 0.71 dB and model_gbw 18.30 MHz).
 
 9 Open items
