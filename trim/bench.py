@@ -12,7 +12,7 @@ from variation.worstcase import BenchError, environment
 
 from . import procedure
 from .procedure import GAINS, Reading, TrimError
-from .session import Session, SessionError
+from .simulator import Simulator, SimulatorError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -90,10 +90,10 @@ def deck(settings, includes):
 # ------------------------------------------------------------------------------
 
 class Part:
-    """The sample in its session, driven as the tester drives a part."""
+    """The sample in its simulator, driven as the tester drives a part."""
 
-    def __init__(self, session):
-        self.session = session
+    def __init__(self, simulator):
+        self.simulator = simulator
         self.conditions = None
 
     def state(self, gain, code, level):
@@ -115,22 +115,22 @@ class Part:
     def begin(self, conditions, length, gain, code, then=None):
         """A new analysis at these conditions, starting at zero input."""
         self.conditions = conditions
-        self.session.start(conditions.temp, length, self.state(gain, code, 0),
+        self.simulator.start(conditions.temp, length, self.state(gain, code, 0),
                            f"start gain {gain} code {code}",
                            then=None if then is None else then.temp)
 
     def move(self, conditions, gain, code):
         """Go to other conditions at zero input, gain and code unchanged."""
         self.conditions = conditions
-        self.session.step(self.state(gain, code, 0), f"to {conditions}", conditions.temp)
+        self.simulator.step(self.state(gain, code, 0), f"to {conditions}", conditions.temp)
 
     def measure(self, gain, code):
         """The two readings of opposite sign at this gain and code."""
         if not procedure.CODE_MIN <= code <= procedure.CODE_MAX:
             raise TrimError(f"code {code} is outside the trim range")
         temp = self.conditions.temp
-        self.session.step(self.state(gain, code, 0), f"gain {gain} code {code} zero", temp)
-        return [self.session.step(self.state(gain, code, level),
+        self.simulator.step(self.state(gain, code, 0), f"gain {gain} code {code} zero", temp)
+        return [self.simulator.step(self.state(gain, code, level),
                                   f"gain {gain} code {code} level {level:+d}", temp)
                 for level in (1, -1)]
 
@@ -158,8 +158,8 @@ def run(settings):
           f"trimmed error at {corner}")
 
     folder = os.path.join(os.path.abspath(settings["SIGNOFF_DIR"]), "trim")
-    session = Session(folder, deck(settings, includes))
-    part = Part(session)
+    simulator = Simulator(folder, deck(settings, includes))
+    part = Part(simulator)
     trim_points = 1 + len(GAINS) * 2 * POINTS
     corner_points = 1 + len(GAINS) * POINTS
     try:
@@ -189,9 +189,9 @@ def run(settings):
             sweep = {gain: {code: part.measure(gain, code) for code in codes}
                      for gain in GAIN_ORDER}
     except BaseException:
-        session.kill()
+        simulator.kill()
         raise
-    return report(trims, trimmed, sweep, folder, session.close())
+    return report(trims, trimmed, sweep, folder, simulator.close())
 
 
 def report(trims, trimmed, sweep, folder, cpu):
@@ -257,7 +257,7 @@ def main(argv=None):
     parser.parse_args(argv)
     try:
         run(environment())
-    except (BenchError, SessionError, TrimError, runner.RunError) as error:
+    except (BenchError, SimulatorError, TrimError, runner.RunError) as error:
         print(f"trim bench: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,5 +1,5 @@
 # ==============================================================================
-# session.py    One ngspice process driven point by point
+# simulator.py    One ngspice process driven point by point
 # ==============================================================================
 
 import os
@@ -9,7 +9,7 @@ import subprocess
 from .procedure import Reading
 
 NUMBER      = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-VALUE       = re.compile(rf"^(\w+)\s*=\s*({NUMBER})\s*$", re.M)
+VALUE       = re.compile(rf"^(\w+)[ \t]*=[ \t]*({NUMBER})[ \t]*$", re.M)
 ITERATIONS  = re.compile(r"Total iterations = (\d+)")
 
 
@@ -17,7 +17,7 @@ ITERATIONS  = re.compile(r"Total iterations = (\d+)")
 THERMOMETER_TOLERANCE = 0.01
 
 
-class SessionError(Exception):
+class SimulatorError(Exception):
     pass
 
 
@@ -25,7 +25,16 @@ def thermometer(volts):
     return 27 + (volts - 1) / 0.01
 
 
-class Session:
+def read_values(text, names, where):
+    """The printed 'name = number' values, every one of names present."""
+    found = dict((name, float(value)) for name, value in VALUE.findall(text))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulatorError(f"{where}: {', '.join(missing)} not printed")
+    return found
+
+
+class Simulator:
     """ngspice in pipe mode, paused after every point of a dc sweep of vcount.
 
     Sources are altered between points, so each point starts from the solution
@@ -68,7 +77,7 @@ class Session:
             self.process.stdin.write(f"echo {mark}\n")
             self.process.stdin.flush()
         except (BrokenPipeError, OSError):
-            raise SessionError(f"ngspice ended before '{lines[0]}' ({self.folder}/run.log)")
+            raise SimulatorError(f"ngspice ended before '{lines[0]}' ({self.folder}/run.log)")
 
         output = []
         while True:
@@ -76,21 +85,13 @@ class Session:
             if not line:
                 self.log.write("".join(output))
                 self.log.flush()
-                raise SessionError(f"ngspice ended during '{lines[-1]}' ({self.folder}/run.log)")
+                raise SimulatorError(f"ngspice ended during '{lines[-1]}' ({self.folder}/run.log)")
             if line.strip() == mark:
                 break
             output.append(line)
         text = "".join(output)
         self.log.write(text)
         return text
-
-    def values(self, text, names):
-        found = dict((name, float(value)) for name, value in VALUE.findall(text))
-        missing = [name for name in names if name not in found]
-        if missing:
-            raise SessionError(f"analysis {self.analyses}, point {self.point}: "
-                               f"{', '.join(missing)} not printed ({self.folder}/run.log)")
-        return found
 
     # --------------------------------------------------------------------------
     # Points
@@ -117,7 +118,7 @@ class Session:
     def step(self, alters, label, temperature):
         """Alter, solve the next point and read it, checking its temperature."""
         if self.point + 1 >= self.inner * self.passes:
-            raise SessionError(f"analysis {self.analyses} has no point left for {label}")
+            raise SimulatorError(f"analysis {self.analyses} has no point left for {label}")
         self.command([*alters, "resume"])
         self.point += 1
 
@@ -131,14 +132,16 @@ class Session:
             "let trim_vod = v(outp)[trim_n] - v(outn)[trim_n]",
             "print trim_n trim_count trim_thermo trim_vid trim_vod",
         ])
-        found = self.values(text, ("trim_n", "trim_count", "trim_thermo", "trim_vid", "trim_vod"))
+        found = read_values(text, ("trim_n", "trim_count", "trim_thermo", "trim_vid", "trim_vod"),
+                            f"analysis {self.analyses}, point {self.point} "
+                            f"({self.folder}/run.log)")
         if abs(found["trim_n"] - self.point) > 1e-6 \
                 or abs(found["trim_count"] - self.point % self.inner) > 1e-6:
-            raise SessionError(f"analysis {self.analyses} stopped at point {found['trim_n']:g} "
+            raise SimulatorError(f"analysis {self.analyses} stopped at point {found['trim_n']:g} "
                                f"before {label} ({self.folder}/run.log)")
         simulated = thermometer(found["trim_thermo"])
         if abs(simulated - temperature) > THERMOMETER_TOLERANCE:
-            raise SessionError(f"{label} simulated at {simulated:.3f} C, not {temperature:g} C "
+            raise SimulatorError(f"{label} simulated at {simulated:.3f} C, not {temperature:g} C "
                                f"({self.folder}/run.log)")
         self.note(label)
         return Reading(found["trim_vid"], found["trim_vod"])
@@ -147,7 +150,7 @@ class Session:
         text = self.command(["rusage totiter"])
         counts = ITERATIONS.findall(text)
         if not counts:
-            raise SessionError(f"iteration count not printed ({self.folder}/run.log)")
+            raise SimulatorError(f"iteration count not printed ({self.folder}/run.log)")
         total = int(counts[-1])
         self.points_log.write(f"{self.analyses} {self.point} {total - self.iterations} {label}\n")
         self.iterations = total
@@ -173,6 +176,6 @@ class Session:
         self.points_log.close()
         self.cpu_s = usage.ru_utime + usage.ru_stime
         if self.process.returncode != 0:
-            raise SessionError(f"ngspice exited with {self.process.returncode} "
+            raise SimulatorError(f"ngspice exited with {self.process.returncode} "
                                f"({self.folder}/run.log)")
         return self.cpu_s
