@@ -11,7 +11,7 @@ from variation import runner
 from variation.worstcase import BenchError, environment
 
 from . import procedure
-from .procedure import GAINS, Reading, TrimError
+from .procedure import GAINS, TrimError
 from .simulator import Simulator, SimulatorError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -140,12 +140,11 @@ class Part:
 # ------------------------------------------------------------------------------
 
 def run(settings):
-    for path in (os.path.join(ROOT, "spice", "pga_top.spice"),
-                 os.path.join(ROOT, "build", "netlist", "pga_ctrl.spice")):
-        if not os.path.isfile(path):
-            raise BenchError(f"{path} is missing")
     logic = [os.path.join(ROOT, "spice", "pga_top.spice"),
              os.path.join(ROOT, "build", "netlist", "pga_ctrl.spice")]
+    for path in logic:
+        if not os.path.isfile(path):
+            raise BenchError(f"{path} is missing")
     fixture = os.path.join(ROOT, "benches", "pga_fixture.spice")
     includes = logic + runner.standard_cells([settings["SIGNOFF_NETLIST"], *logic, fixture])
 
