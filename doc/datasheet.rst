@@ -689,12 +689,12 @@ The trim bench (``python3 -m trim.bench``, a command bench of signoff/pga.toml) 
      - 1.095
      - 1.097
      - 1.114
-   * - CPU time a sample, mean and greatest
+   * - ngspice CPU time a sample, mean and greatest
      -
      - 13.1 s, 23.2 s
      - 12.4 s, 20.1 s
      - 12.8 s, 19.8 s
-   * - CPU time of the nominal run with its sweep
+   * - ngspice CPU time of the nominal run with its sweep
      -
      - 65 s
      - 85 s
