@@ -7,7 +7,7 @@ SG13G2 programmable-gain amplifier (pga_top)
 
 pga_top is a fully differential programmable-gain amplifier for the ADC front end of a mixed-signal microcontroller on IHP SG13G2. It gives gains of 1, 2, 4, 8 and 16, set by three static 1.2 V pins, and drives a 10 kOhm differential, 5 pF a side sampling load at 2 Vpp differential output with -70 dBc THD or better at 10 kHz. It runs on the 3.3 V sg13_hv devices from 3.0 to 3.6 V over -40 to 85 C, and holds its output common mode at half supply.
 
-The amplifier is inverting. One rppd string a side runs from an input pin to the opposite output, and the OTA input is switched to one tap of it. The tap switches therefore carry no DC current, and each gain is a ratio of identical resistor units. The signal polarity is outp - outn = G (inp - inn).
+The amplifier is inverting. One rppd string a side runs from an input pin to the opposite output, and the OTA input is switched to one tap of it. The tap switches therefore carry no DC current, and each gain is a ratio of identical resistor units. The trim of section 8 feeds its current into the selected tap through a selector of its own. The signal polarity is outp - outn = G (inp - inn).
 
 .. code-block:: text
 
@@ -305,9 +305,9 @@ The project's own measure of the kit's latch-up rule (LU.b, 20 um) gives at most
 8 Gain trim
 ===========
 
-Each gain can be trimmed by a 6-bit code on pins trim0 to trim5. In pga_rnet one R-2R ladder a side has its legs switched between outp and outn, so that its output sits at the output common mode plus (string P) or minus (string N) vod c / 64. An attenuator passes alpha = 0.06236 of this voltage, and R_T = 400 kOhm carries it into the virtual ground as a current. Each code therefore moves the gain by a step of alpha Rfb(G) / (32 R_T), where Rfb(G) is the feedback part of the string. The code is two's complement, c = -32 trim5 + 16 trim4 + 8 trim3 + 4 trim2 + 2 trim1 + trim0, from -32 to 31. Code 0 leaves the gain untrimmed, a positive code raises it, and with vdd_core absent the trim is at code 0. The microcontroller stores one code for each gain and drives the code of the gain that it selects.
+Each gain can be trimmed by a 6-bit code on pins trim0 to trim5. In pga_rnet one R-2R ladder a side has its legs switched between outp and outn, so that its output sits at the output common mode plus (string P) or minus (string N) vod c / 64. An attenuator passes alpha = 0.06236 of this voltage, and R_T = 400 kOhm carries it as a current into the tap that the gain code selects, through a selector switch beside the tap switch, so the tap switch itself carries none of it. Each code therefore moves the gain by a step of alpha Rfb(G) / (32 R_T), where Rfb(G) is the feedback part of the string. The code is two's complement, c = -32 trim5 + 16 trim4 + 8 trim3 + 4 trim2 + 2 trim1 + trim0, from -32 to 31. Code 0 leaves the gain untrimmed, a positive code raises it, and with vdd_core absent the trim is at code 0. The microcontroller stores one code for each gain and drives the code of the gain that it selects.
 
-The steps are listed below. The nominal step comes from the design equation and is the one that the procedure uses (trim/procedure.py). The least and largest steps and the range come from the sweep of every code in the trim bench's nominal run at tt (``make trim-plot`` on commit 29e7178). The closed tap switch adds to the input part of the string, so the steps at gain 16 are up to 9.5 % above nominal.
+The steps are listed below. The nominal step comes from the design equation and is the one that the procedure uses (trim/procedure.py). The least and largest steps and the range come from the sweep of every code in the trim bench's nominal run at tt (``make trim-plot`` on commit 29e7178). These figures come from the circuit before the tap selector, in which the trim current passed through the closed tap switch and raised the steps at gain 16 by up to 9.5 % (failure F49). With the selector, the nominal run at tt gave every step within 0.957 to 1.031 of nominal (``signoff sim signoff/pga.toml trim --corner tt --samples 0 -j 2`` on commit 6093b15).
 
 .. list-table::
    :header-rows: 1
@@ -436,7 +436,7 @@ The tester must read each gain error to within 0.01 % at 3 sigma. An error in th
 8.2 Trimmed gain error
 ----------------------
 
-The trim bench (``python3 -m trim.bench``, a command bench of signoff/pga.toml) runs the procedure of section 8.1 on each seeded sample at 27 C, 3.3 V and the corner's process, then reads every gain's error with the stored codes at the corner's own supply and temperature, so the drift of a trim made at room temperature is part of the figure. Each sample stays in one ngspice process, in one dc sweep paused after every point, because a reset draws the mismatch anew. The nominal run also sweeps every code at every gain for the step rows. The bench's rows are listed below. Every figure comes from ``signoff sim signoff/pga.toml trim --corner CORNER --samples 30 -j 2 --out build/sim_trim_CORNER`` on commit 7cf02fe, with the extracted OTA and CMFB, and each row was met.
+The trim bench (``python3 -m trim.bench``, a command bench of signoff/pga.toml) runs the procedure of section 8.1 on each seeded sample at 27 C, 3.3 V and the corner's process, then reads every gain's error with the stored codes at the corner's own supply and temperature, so the drift of a trim made at room temperature is part of the figure. Each sample stays in one ngspice process, in one dc sweep paused after every point, because a reset draws the mismatch anew. The nominal run also sweeps every code at every gain for the step rows. The bench's rows are listed below. Every figure comes from ``signoff sim signoff/pga.toml trim --corner CORNER --samples 30 -j 2 --out build/sim_trim_CORNER`` on commit 7cf02fe, with the extracted OTA and CMFB, and each row was met. That commit predates the tap selector (failure F49), and the figures of the circuit as it stands are those of the results table.
 
 .. list-table::
    :header-rows: 1
