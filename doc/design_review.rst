@@ -342,7 +342,7 @@ The drawn OTA and CMFB were read from their scripts, their GDS and their extract
 6 Review of the gain trim
 =========================
 
-The gain trim (section 9 of the datasheet) was read by a reviewer who had no part in it, from cells/pga_rnet.py, the benches and the sign-off configuration at commit 54db00a, with short simulations at tt on the schematic. The reviewer found the values, the nominal steps, the range at gains 1 and 16, the step's temperature drift from the two rppd geometries (-48 ppm/K of the step), the ladder's mismatch (0.05 LSB of DNL at the MSB at 1 sigma), the power-up state, the level shifters' current (1.8 uA at most), the common-mode path (0.29 uA a side for a 0.25 V input common-mode shift) and the loads at the virtual grounds and outputs consistent. THD and the loop margins at the trim's ends, the slow and fast corners and the mismatch samples were not simulated in the review. The findings are listed below.
+The gain trim (section 8 of the datasheet) was read by a reviewer who had no part in it, from cells/pga_rnet.py, the benches and the sign-off configuration at commit 54db00a, with short simulations at tt on the schematic. The reviewer found the values, the nominal steps, the range at gains 1 and 16, the step's temperature drift from the two rppd geometries (-48 ppm/K of the step), the ladder's mismatch (0.05 LSB of DNL at the MSB at 1 sigma), the power-up state, the level shifters' current (1.8 uA at most), the common-mode path (0.29 uA a side for a 0.25 V input common-mode shift) and the loads at the virtual grounds and outputs consistent. THD and the loop margins at the trim's ends, the slow and fast corners and the mismatch samples were not simulated in the review. The findings are listed below.
 
 .. list-table::
    :header-rows: 1

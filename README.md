@@ -1,21 +1,22 @@
 # SG13G2 programmable-gain amplifier
 
-This IP is a fully differential programmable-gain amplifier for the ADC front end of a mixed-signal microcontroller on IHP SG13G2. It runs on the 3.3 V sg13_hv devices from 3.0 to 3.6 V over -40 to 85 C, gives gains of 1, 2, 4, 8 and 16 set by three static 1.2 V pins, holds its output common mode at half supply, and drives a 10 kOhm differential, 5 pF a side sampling load at -70 dBc THD or better for 2 Vpp differential output.
+This IP is a fully differential programmable-gain amplifier for the ADC front end of a mixed-signal microcontroller on IHP SG13G2. It runs on the 3.3 V sg13_hv devices from 3.0 to 3.6 V over -40 to 85 C, gives gains of 1, 2, 4, 8 and 16 set by three static 1.2 V pins, trims each gain's error by a 6-bit code on six more, holds its output common mode at half supply, and drives a 10 kOhm differential, 5 pF a side sampling load at -70 dBc THD or better for 2 Vpp differential output.
 
 ## 1 Block diagram
 
 The amplifier is inverting. One rppd string a side runs from an input pin to the opposite output, and the OTA input is switched to one tap of it, so the tap switches carry no DC current and the gain is a ratio of identical units.
 
 ```
- gain[2:0] --> pga_ctrl --sel[4:0]--> pga_lvlshift x5 --tap[4:0] (VDD levels)
-  (1.2 V)      (stdcells, 1.2 V)                          |
+ gain[2:0] --> pga_ctrl --sel[4:0]---> pga_lvlshift x5 --tap[4:0] (VDD levels)
+ trim[5:0] --> (stdcells, --legsel[5:0]-> pga_lvlshift x6 --leg[5:0] (VDD levels)
+  (1.2 V)       1.2 V)                                    |
                                                           v
  inp --[ string P: input part | taps | feedback part ]-- outn
-                               |vgp
-                          +----------+
+                               |vgp   ^ trim current into the selected tap
+                          +----------+|
                           | pga_ota  |==> outp, outn --> 10 kOhm, 5 pF a side
-                          +----------+
-                               |vgn   ^cmc        ^ibias
+                          +----------+|    |
+                               |vgn   |  R-2R ladders and attenuator (pga_rnet)
  inn --[ string N: input part | taps | feedback part ]-- outp
             (pga_rnet)           pga_cmfb      pga_bias
 ```
@@ -27,9 +28,9 @@ The signal polarity is outp - outn = G (inp - inn). The blocks are listed below.
 | pga_ota | Folded-cascode first stage with a PMOS input pair drawn as a cross-quad (two devices a side), cascode biases from replica stacks that track the degenerated sinks, Monticelli class-AB output stage, 0.95 pF Miller capacitors with nulling resistors. Drawn in layout/pga_ota.tcl |
 | pga_cmfb | 100 kOhm rppd sense resistors with bypass capacitors, VDD/2 reference divider, degenerated PMOS error amplifier driving cmc. Drawn in layout/pga_cmfb.tcl |
 | pga_bias | Beta multiplier with an rppd resistor and its start-up device, 10 uA sinks to the OTA and the CMFB |
-| pga_rnet | Two strings of 103 rppd units (4 um by 5.9 um), ten transmission-gate tap switches, and a VDD-domain gate that closes the gain-1 tap whenever no other tap is selected |
+| pga_rnet | Two strings of 103 rppd units (4 um by 5.9 um), ten transmission-gate tap switches, a VDD-domain gate that closes the gain-1 tap whenever no other tap is selected, and the gain trim: one 6-bit R-2R ladder a side switched between the outputs, an attenuator, and 400 kOhm into the selected tap through a selector switch |
 | pga_lvlshift | 1.2 V to VDD level shifter whose output resolves low with vdd_core absent |
-| pga_ctrl | Gain decoder in SystemVerilog, synthesised to the kit's 1.2 V standard cells |
+| pga_ctrl | Gain decoder and trim buffers in SystemVerilog, synthesised to the kit's 1.2 V standard cells |
 
 ## 2 Results
 
@@ -101,6 +102,7 @@ The IP is the SPICE top cell pga_top (spice/pga_top.spice). Its pins are listed 
 | inp, inn | input | Differential input, common mode VDD/2 +/- 0.25 V |
 | outp, outn | output | Differential output, common mode VDD/2 |
 | gain0, gain1, gain2 | input, 1.2 V | Code k selects gain 2^k (k = 0 to 4), codes 5 to 7 select gain 1, always driven |
+| trim0 to trim5 | input, 1.2 V | Trim code of the selected gain, two's complement with trim5 the sign (section 9), code 0 with vdd_core absent, always driven |
 | vdd | supply | 3.0 to 3.6 V |
 | vdd_core | supply | 1.08 to 1.32 V, gain logic and level-shifter inputs |
 | vss | ground | Substrate and both domains |
