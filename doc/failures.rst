@@ -176,6 +176,10 @@ Each failure met while the PGA was designed is listed below with its cause and t
      - With R_O on the virtual ground, the trim's share of the gain at gain 16 and code -32 moved by 0.41 of a step between 27 C, 3.3 V and 3.0 V, and by 0.62 of a step at 85 C and 3.0 V, at tt (run of the design review of the trim).
      - The trim current flowed through the closed tap switch, whose on-resistance (110 Ohm at tt, 221 Ohm at ss and 85 C) scaled the step by Ron / (Rin || Rfb), 5 % at gain 16, so the switch's spread over supply and temperature moved the trimmed gain.
      - R_O ends on a trim point that a selector (NMOS 8 um, PMOS 24 um) joins to the selected tap, gated by close0..4, so the trim current enters the string at the tap. With the leg switch's size the selector left 0.093 of a step at slow and 85 C, so it is twice that size: 0.058 of a step at most in ``trim_switch_shift``.
+   * - F48
+     - The power_order bench stopped with 'timestep too small' at slow, vdd_core first and the 1 ms VDD ramp (0.487 ms, node xdut.xbias.pb), in the .ci/run of commit a8c5879.
+     - The operating points of every run had been set to start at gmin stepping (noopiter), to save the Newton iterations that never converge on the whole amplifier. The same deck without it ran to its end with every row met, and so did it with trtol 2.
+     - noopiter was taken out again. The CPU it saved (13 % on the function and settle benches, 35 % on a worst-case run at slow) is not worth a bench that stops.
    * - F61
      - ``signoff sim signoff/pga.toml thd --corner slow --samples 3`` stopped every sample on an undefined parameter, and the case stood in the open items as a fault of signoff.
      - signoff sim sets a bench's sweep only for rows that carry samples, and the thd rows carry none, so the deck's gain was never set.
