@@ -16,62 +16,57 @@ vgain1   gain1    0 {(gcode == 2 || gcode == 3) ? vdd_core : 0}
 vgain2   gain2    0 {gcode == 4 ? vdd_core : 0}
 
 * ------------------------------------------------------------------------------
-* Trim code and input, both swept
+* Trim code and input
 * ------------------------------------------------------------------------------
 
-* The signed code is the voltage of node code. Each trim node takes its bit
-* of the two's complement code at vdd_core levels. The 0.5 keeps floor away
-* from the sweep's rounding at whole codes.
-vcode code 0 0
-.func bit(k) {floor((v(code) + 64.5) / 2^k) - 2 * floor((v(code) + 64.5) / 2^(k + 1))}
-btrim0 trim0 0 v = {vdd_core} * bit(0)
-btrim1 trim1 0 v = {vdd_core} * bit(1)
-btrim2 trim2 0 v = {vdd_core} * bit(2)
-btrim3 trim3 0 v = {vdd_core} * bit(3)
-btrim4 trim4 0 v = {vdd_core} * bit(4)
-btrim5 trim5 0 v = {vdd_core} * bit(5)
+* The trim nodes start at code 0 and are set code by code below
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
+vtrim3 trim3 0 0
+vtrim4 trim4 0 0
+vtrim5 trim5 0 0
 
-* Differential source of +/-0.4 V / gain about half supply, 0.8 V at the output
-.param input = {0.4 / gain}
-vdiff diff  0 0
-bsrcp srcp  0 v = {vdd / 2} + v(diff) / 2
-bsrcn srcn  0 v = {vdd / 2} - v(diff) / 2
+vsrcp srcp 0 dc {vdd / 2} ac 0.5
+vsrcn srcn 0 dc {vdd / 2} ac 0.5 180
 
 * ------------------------------------------------------------------------------
 * Nominal step
 * ------------------------------------------------------------------------------
 
-* step(G) = alpha Rfb(G) / (32 R_T), Rfb(G) = 36 kOhm G / (1 + G)
+* step(G) = alpha Rfb(G) / (32 R_T), Rfb(G) = 36 kOhm G / (1 + G), with
+* alpha = (R_B/2 || R_O) / (R_A + R_B/2 || R_O)
 .param alpha = {1 / (1 + 400k * (2 / 57k + 1 / 400k))}
 .csparam step_nominal_pct = {100 * alpha * 36k * gain / (1 + gain) / (32 * 400k)}
-.csparam input_v = {input}
+.csparam vcore = {vdd_core}
 
 * ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
 
-* A step is 1e-4 of the gain, so each point is solved to far tighter
-* tolerances than the default reltol of 1e-4 allows
-.option reltol=1e-8 vntol=1e-12 abstol=1e-15
-
-* The code is the inner sweep, so each point starts from its neighbour's
-* solution. Gain is read at the pins, steps in % of the gain at code 0.
-
+* Gain at the pins from a 1 Hz run at each code's operating point. A DC
+* sweep of the code stopped at slow, where Newton could not follow the level
+* shifters from one code to the next (failure F46). Steps are in % of the
+* gain at code 0.
 .control
 save inp inn outp outn
-let low = -input_v
-let high = input_v
-let span = 2 * input_v
-dc vcode -32 31 1 vdiff $&low $&high $&span
-let vod = v(outp) - v(outn)
-let vid = v(inp) - v(inn)
 let gains = vector(64)
 let k = 0
 while k < 64
-  let gains[k] = (vod[k + 64] - vod[k]) / (vid[k + 64] - vid[k])
+  let word = k + 32
+  let bit = 0
+  while bit < 6
+    let level = vcore * (floor(word / 2^bit) - 2 * floor(word / 2^(bit + 1)))
+    alter vtrim$&bit dc = $&level
+    let bit = bit + 1
+  end
+  op
+  ac lin 1 1 1
+  let ratio = (v(outp) - v(outn)) / (v(inp) - v(inn))
+  let gains[k] = real(ratio)
+  destroy all
   let k = k + 1
 end
-
 let g0 = gains[32]
 let steps = vector(63)
 let k = 0

@@ -33,26 +33,30 @@ attenuator through R1, and R_O carries the attenuated voltage into the
 virtual ground as a current. The OTA outputs drive the legs at a low
 impedance, so no code loads the attenuator differently (failure F41).
 
-* Values. R = 200 kOhm, legs 2R, R_A = R + R1 = 400 kOhm, R_B = 57 kOhm
-  between ap and an, R_T = R_O = 400 kOhm. With R_O's load the divider is
-  alpha = (R_B/2 || R_O) / (R_A + R_B/2 || R_O) = 0.06236.
+* Values. R = 200 kOhm, legs 2R, R1 = R, so R_A = R + R1 = 400 kOhm,
+  R_B = 57 kOhm between ap and an, R_T = R_O = 400 kOhm. With R_O's load
+  the divider is alpha = (R_B/2 || R_O) / (R_A + R_B/2 || R_O) = 0.06236.
 * Nominal step, step(G) = alpha Rfb(G) / (32 R_T) with Rfb = 18.0, 24.0,
   28.8, 32.0 and 33.88 kOhm: 0.00877, 0.01169, 0.01403, 0.01559 and
   0.01651 % of gain at gains 1 to 16. The closed tap switch raises the step
-  by Ron / Rin, about 6 % at gain 16 and tt.
+  by about Ron / Rin, so the simulated mean step is 1 % (gain 1) to 6 %
+  (gain 16) above nominal at tt. The largest step is 0.0185 % of gain and
+  the range at gain 16 is -0.556 % to +0.545 % (make trim-steps, fast).
 * Ladder unit, rppd 0.5 um x 393.6 um, 200 kOhm. The contacts are 0.07 %
-  of it, so its temperature coefficient is the body's, 0.6 % over -40 to
-  85 C against the string unit's. Mismatch 1.5 % um / sqrt(W L) gives
-  0.11 % and smm_w, 0.01 um^1.5 / sqrt(L) over W, 0.10 %, so about 0.15 %
-  a unit. R_B is the same width, 0.5 um x 112 um.
-* The ladders load the outputs by about 1 MOhm differential, and the part
-  of it that changes with the code moves the gain through the loop's
-  finite gain by under 0.1 of a step at gain 16. With a 50 kOhm unit this
-  was 0.15 of a step (failure F42).
+  of it, so it rises 2.1 % from -40 to 85 C against 1.5 % for the string
+  unit, and the step falls by 0.6 % over that range. Mismatch,
+  1.5 % um / sqrt(W L), gives 0.11 % a unit and smm_w, 0.01 um^1.5 over
+  sqrt(L) and W, 0.10 %, so about 0.15 % a unit. R_B is the same width,
+  0.5 um x 112 um.
+* The part of the ladders' load on the outputs that changes with the code
+  moves the gain through the loop's finite gain. With this unit the steps
+  stay within 0.99 to 1.12 of nominal at every gain and corner (make
+  trim-steps). A 50 kOhm unit gave 0.91 to 1.15 at tt (failure F42).
 * Leg switch, transmission gate NMOS 4 um / 0.45 um and PMOS 12 um / 0.4 um,
   two fingers, about 1 kOhm at ss, 3.0 V and 85 C. In series with 400 kOhm
-  it moves the gain by less than 0.03 of a step. The termination has the
-  same gate, always closed, so every leg sees the same Ron.
+  it moves the gain by 0.023 of a step at most (trim_switch bench). The
+  termination has the same gate, always closed, so every leg sees the same
+  Ron.
 * Sign leg. trim5 is inverted before its leg, so the six pins low (as the
   level shifters leave them with vdd_core absent) give the centre code.
 """

@@ -7,12 +7,13 @@ SG13G2 programmable-gain amplifier (pga_top)
 
 pga_top is a fully differential programmable-gain amplifier for the ADC front end of a mixed-signal microcontroller on IHP SG13G2. It gives gains of 1, 2, 4, 8 and 16, set by three static 1.2 V pins, and drives a 10 kOhm differential, 5 pF a side sampling load at 2 Vpp differential output with -70 dBc THD or better at 10 kHz. It runs on the 3.3 V sg13_hv devices from 3.0 to 3.6 V over -40 to 85 C, and holds its output common mode at half supply.
 
-The amplifier is inverting. One rppd string a side runs from an input pin to the opposite output, and the OTA input is switched to one tap of it. The tap switches therefore carry no DC current, and each gain is a ratio of identical resistor units. The signal polarity is outp - outn = G (inp - inn).
+The amplifier is inverting. One rppd string a side runs from an input pin to the opposite output, and the OTA input is switched to one tap of it. The tap switches therefore carry no DC current, and each gain is a ratio of identical resistor units. The signal polarity is outp - outn = G (inp - inn). The gain trim adds to each virtual ground a current proportional to the output, so each trim switch carries only the small current of a 400 kOhm leg.
 
 .. code-block:: text
 
     gain[2:0] --> pga_ctrl --sel[4:0]--> pga_lvlshift x5 --tap[4:0] (VDD levels)
-     (1.2 V)      (stdcells, 1.2 V)                          |
+    trim[5:0]     (stdcells, 1.2 V)                          |
+     (1.2 V)           --legsel[5:0]--> pga_lvlshift x6 --leg[5:0] (VDD levels)
                                                              v
     inp --[ string P: input part | taps | feedback part ]-- outn
                                   |vgp
@@ -38,11 +39,11 @@ The blocks are listed in the table below.
    * - pga_bias
      - Beta multiplier with an rppd resistor and its start-up device, 10 uA sinks to the OTA and the CMFB
    * - pga_rnet
-     - Two strings of 103 rppd units (4 um by 5.9 um), ten transmission-gate tap switches, and a VDD-domain gate that closes the gain-1 tap whenever no other tap is selected
+     - Two strings of 103 rppd units (4 um by 5.9 um), ten transmission-gate tap switches, and a VDD-domain gate that closes the gain-1 tap whenever no other tap is selected. The gain trim: one 6-bit R-2R ladder of 200 kOhm rppd units a side with its legs switched between outp and outn, an attenuator after the ladders, and 400 kOhm from the attenuator into each virtual ground
    * - pga_lvlshift
      - 1.2 V to VDD level shifter whose output resolves low with vdd_core absent
    * - pga_ctrl
-     - Gain decoder in SystemVerilog, synthesised to the kit's 1.2 V standard cells
+     - Gain decoder and trim leg drivers in SystemVerilog, synthesised to the kit's 1.2 V standard cells
 
 2 Pins
 ======
@@ -65,6 +66,9 @@ The pins of the SPICE top cell pga_top (spice/pga_top.spice) are listed below.
    * - gain0, gain1, gain2
      - input, 1.2 V
      - Code k selects gain 2^k (k = 0 to 4). Codes 5 to 7 select gain 1. Always driven.
+   * - trim0 to trim5
+     - input, 1.2 V
+     - Trim code c = -32 trim5 + 16 trim4 + 8 trim3 + 4 trim2 + 2 trim1 + trim0, from -32 to 31. Code 0 leaves the gain untrimmed, a positive code raises it, and with vdd_core absent the trim is at code 0. Always driven.
    * - vdd
      - supply
      - Analog supply

@@ -172,3 +172,27 @@ Each failure met while the PGA was designed is listed below with its cause and t
      - With the planted fault high_codes_gain16, ``make netlists`` stopped in tools/vlog2spice.py, so the fault could not be built.
      - The fault drives sel4 from gain2 alone, and Yosys writes that connection as an assign, for which the converter has no cell.
      - synth/pga_ctrl.ys maps direct connections to sg13g2_buf_1 (insbuf) and constants to tie cells (hilomap). The netlist of the decoder is unchanged.
+   * - F41
+     - With the attenuator across the outputs feeding the two ladders, the trim steps at gain 1 ran from 0.15 to 2.3 times the nominal step (trim_steps sweep, tt).
+     - The ladders load the attenuator nodes by an amount that changes with the code, and those nodes have 3.5 kOhm of differential source resistance against the ladders' 100 to 200 kOhm. A linear model of the network gave the same spread.
+     - The ladders take their legs from outp and outn, which the OTA holds at a low impedance, and the attenuator follows the ladder outputs. The steps at gain 1 then ran from 0.96 to 1.02 of nominal.
+   * - F42
+     - With a 50 kOhm ladder unit on the outputs, the steps at gain 16 ran from 0.91 to 1.15 of nominal in a pattern that followed the number of legs switched, and the largest was 0.0216 % of gain against 0.02 % (trim_steps sweep, tt).
+     - The ladders' load on the outputs changes with the code, and through the loop's finite gain at gain 16 that moves the gain by up to 0.15 of a step. The operating points of the codes agreed within 1 pV, while the OTA input's share of the output changed by 10 % from code to code in a 1 Hz run.
+     - A 200 kOhm unit (0.5 um by 393.6 um), R_B 57 kOhm and R_O 400 kOhm cut that load four times. The steps at gain 16 run from 1.02 to 1.10 of nominal, the largest 0.0181 %.
+   * - F43
+     - The reset testbench of the logic counted all 512 gain and trim codes as unknown, on the RTL and on the gates, while the outputs it printed were all known.
+     - Icarus Verilog 13 returns 1 from ``$isunknown`` of a concatenation of known vectors (a two-line test gives 1 for ``{a, b}`` and 0 for a and b alone).
+     - One ``$isunknown`` a vector, joined by ``||``.
+   * - F44
+     - The loop_trim deck stopped at tt, -40 C and trim code -32 (operating point failed after gmin and source stepping and the transient fallback), while the other 11 cases of the row ran.
+     - Newton ran the pin drivers' nodes to nan. The same deck converged at codes 0 and -31.
+     - trim_code.spice sets a nodeset on each pin driver's output at its driven level. A 1e11 shunt also converged, but it would have changed every bench.
+   * - F45
+     - The routed logic had trim0 to trim5 wired straight to legsel0 to legsel5, 17 cells in all, so the routed block was not the simulated gate netlist.
+     - Timing-driven global placement starts with remove_buffers, which took out the six sg13g2_buf_1 that synthesis puts on the direct connections, and port buffering skips a feedthrough.
+     - GPL_TIMING_DRIVEN = 0 in flow/config.mk. The routed block has the six trim buffers and 14 port buffers, 29 cells.
+   * - F46
+     - The first trim_steps sweep stopped at slow at every gain ('timestep too small' in the operating point, at code -32 or part way through), while tt and fast ran.
+     - The deck swept the code as a DC sweep, so each point started from the previous code's solution, and at ss and -40 C Newton could not follow the level shifters' latches to their new state. Each point needed gmin stepping, and some failed it.
+     - An operating point and a 1 Hz run for each code, with the trim sources altered between them. At tt and gain 8 its steps agree with the DC sweep's within 0.001 of a step ratio (1.0055 to 1.0574 against 1.006 to 1.057).

@@ -4,11 +4,12 @@ This IP is a fully differential programmable-gain amplifier for the ADC front en
 
 ## 1 Block diagram
 
-The amplifier is inverting. One rppd string a side runs from an input pin to the opposite output, and the OTA input is switched to one tap of it, so the tap switches carry no DC current and the gain is a ratio of identical units.
+The amplifier is inverting. One rppd string a side runs from an input pin to the opposite output, and the OTA input is switched to one tap of it, so the tap switches carry no DC current and the gain is a ratio of identical units. The gain trim adds to each virtual ground a current proportional to the output, from one R-2R ladder a side whose legs are switched between outp and outn, through an attenuator and a 400 kOhm resistor.
 
 ```
  gain[2:0] --> pga_ctrl --sel[4:0]--> pga_lvlshift x5 --tap[4:0] (VDD levels)
-  (1.2 V)      (stdcells, 1.2 V)                          |
+ trim[5:0]     (stdcells, 1.2 V)                          |
+  (1.2 V)           --legsel[5:0]--> pga_lvlshift x6 --leg[5:0] (VDD levels)
                                                           v
  inp --[ string P: input part | taps | feedback part ]-- outn
                                |vgp
@@ -27,9 +28,9 @@ The signal polarity is outp - outn = G (inp - inn). The blocks are listed below.
 | pga_ota | Folded-cascode first stage with a PMOS input pair drawn as a cross-quad (two devices a side), cascode biases from replica stacks that track the degenerated sinks, Monticelli class-AB output stage, 0.95 pF Miller capacitors with nulling resistors. Drawn in layout/pga_ota.tcl |
 | pga_cmfb | 100 kOhm rppd sense resistors with bypass capacitors, VDD/2 reference divider, degenerated PMOS error amplifier driving cmc. Drawn in layout/pga_cmfb.tcl |
 | pga_bias | Beta multiplier with an rppd resistor and its start-up device, 10 uA sinks to the OTA and the CMFB |
-| pga_rnet | Two strings of 103 rppd units (4 um by 5.9 um), ten transmission-gate tap switches, and a VDD-domain gate that closes the gain-1 tap whenever no other tap is selected |
+| pga_rnet | Two strings of 103 rppd units (4 um by 5.9 um), ten transmission-gate tap switches, and a VDD-domain gate that closes the gain-1 tap whenever no other tap is selected. The trim: two 6-bit R-2R ladders of 200 kOhm rppd units with 26 transmission-gate leg switches, the attenuator and R_O into each virtual ground (values in cells/pga_rnet.py) |
 | pga_lvlshift | 1.2 V to VDD level shifter whose output resolves low with vdd_core absent |
-| pga_ctrl | Gain decoder in SystemVerilog, synthesised to the kit's 1.2 V standard cells |
+| pga_ctrl | Gain decoder and trim leg drivers in SystemVerilog, synthesised to the kit's 1.2 V standard cells |
 
 ## 2 Results
 
@@ -84,7 +85,7 @@ make test
 
 `make signoff` builds every netlist from source (xschem for the leaf cells, Yosys and tools/vlog2spice.py for the logic), draws the core (Magic), and runs `signoff run signoff/pga.toml`. The project needs the `signoff` command, which judges every row of the specification against the benches under benches/ at the tt, slow and fast corners and over mismatch. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item stands in signoff/pending, which CI prints. `make test` runs the Python tests (pytest) of the measurement and search code, the netlist converter and the kit-rule measure. `.ci/run` installs what it uses and runs both.
 
-Longer sweeps are make targets whose output is recorded under doc/records/: `make offset300` for the 300-sample offset run, `make crossings` for the shortest benches at the crossings of the ranges, `make screen` for the mismatch screen of every candidate, and `make model-thd` and `make model-spectrum` for the model's records (section 7).
+Longer sweeps are make targets whose output is recorded under doc/records/: `make offset300` for the 300-sample offset run, `make crossings` for the shortest benches at the crossings of the ranges, `make screen` for the mismatch screen of every candidate, `make trim-steps` for the gain at every trim code (section 9), and `make model-thd` and `make model-spectrum` for the model's records (section 7).
 
 ## 4 Pins
 
@@ -95,6 +96,7 @@ The IP is the SPICE top cell pga_top (spice/pga_top.spice). Its pins are listed 
 | inp, inn | input | Differential input, common mode VDD/2 +/- 0.25 V |
 | outp, outn | output | Differential output, common mode VDD/2 |
 | gain0, gain1, gain2 | input, 1.2 V | Code k selects gain 2^k (k = 0 to 4), codes 5 to 7 select gain 1, always driven |
+| trim0 to trim5 | input, 1.2 V | Trim code c = -32 trim5 + 16 trim4 + 8 trim3 + 4 trim2 + 2 trim1 + trim0 (-32 to 31). Code 0 leaves the gain untrimmed and a positive code raises it. With vdd_core absent the trim is at code 0. Always driven |
 | vdd | supply | 3.0 to 3.6 V |
 | vdd_core | supply | 1.08 to 1.32 V, gain logic and level-shifter inputs |
 | vss | ground | Substrate and both domains |
@@ -164,26 +166,50 @@ The records of the model use the tt parameters of model/parameters_tt.txt. `make
 
 A planted fault checks that the model's figures follow the circuit. tests/faults/ota_bias_half.patch draws the OTA's bias sink M5 in pga_bias (a schematic cell, so the fault reaches every simulation) at half the width of M1. The OTA then runs on half its current, and the gain-bandwidth extracted at tt falls from 18.51 to 10.53 MHz against the row's 14 MHz (`signoff sim signoff/pga.toml model --corner tt` on a patched clone). The row's limit is the budget's worst-case gain-bandwidth, which gives 34 dB of loop gain at gain 8 and 30 kHz. In the `.ci/run` of commit c09f178 signoff's own replay of the fault gave 9.01 to 13.31 MHz over the three corners, so row model_gbw caught it.
 
-## 8 Gain logic
+## 8 Gain and trim logic
 
-pga_ctrl decodes the gain pins into one select for each tap. Its Yosys netlist (build/netlist/pga_ctrl.v, nine cells) is converted by tools/vlog2spice.py into the transistor-level netlist that every analog bench simulates, so the analog figures include the decoder's own gates. The same netlist is placed and routed with the OpenROAD flow (flow/, `make flow`), which gives the area, timing and rule figures that a SPICE run does not give. The routed block is not part of the IP's SPICE view.
+pga_ctrl decodes the gain pins into one select for each tap and passes each trim pin to its ladder leg through a buffer. The sign leg is inverted in pga_rnet rather than in the logic, so that the level shifters' low outputs with vdd_core absent give trim code 0. Its Yosys netlist (build/netlist/pga_ctrl.v, 15 cells) is converted by tools/vlog2spice.py into the transistor-level netlist that every analog bench simulates, so the analog figures include the logic's own gates. The same netlist is placed and routed with the OpenROAD flow (flow/, `make flow`), which gives the area, timing and rule figures that a SPICE run does not give. The routed block is not part of the IP's SPICE view.
 
-The logic bench (`make logic`) runs two testbenches under Icarus, each on the RTL and on the gate netlist with the kit's cell models. The truth-table testbench compares the five selects with the decoding of section 4 for every code. The reset testbench starts with every gain pin unknown, drives each code and counts selects that are still x or z. With unknown pins the RTL case falls to its default and gives a known select, so that testbench catches only unknowns that the logic makes from driven pins (an undriven or doubly driven select). The planted fault tests/faults/high_codes_gain16.patch decodes codes 5 to 7 to gain 16, and gives 6 failures (3 codes on the RTL and 3 on the gates) in `signoff sim signoff/pga.toml logic` on a copy with the patch applied and `make netlists` run.
+The logic bench (`make logic`) runs two testbenches under Icarus, each on the RTL and on the gate netlist with the kit's cell models. The truth-table testbench compares the five selects with the decoding of section 4 and the six leg selects with the trim pins, for every trim code at every gain code (512 cases). The reset testbench starts with every gain and trim pin unknown, drives each of the 512 cases and counts outputs that are still x or z. With unknown pins the RTL case falls to its default and gives a known select, so that testbench catches only unknowns that the logic makes from driven pins (an undriven or doubly driven output). The planted fault tests/faults/high_codes_gain16.patch decodes codes 5 to 7 to gain 16, and gives 384 failures (3 gain codes at 64 trim codes, on the RTL and on the gates) in `signoff sim signoff/pga.toml logic` on a copy with the patch applied and `make netlists` run.
 
-The flow runs the platform ihp-sg13g2 at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. The SDC has a 20 ns virtual clock, 4 ns input and output delays on every port, and a 5 % derate (0.95 early, 1.05 late). The die is 100 um square with a 65 um core, because the stock power grid needs room for its TopMetal1 and TopMetal2 straps. The flow adds a buffer at each of the eight ports, so the routed block has 17 cells against the nine that the analog benches simulate.
+The flow runs the platform ihp-sg13g2 at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. The SDC has a 20 ns virtual clock, 4 ns input and output delays on every port, and a 5 % derate (0.95 early, 1.05 late). The report times the paths to every output and from every input. The die is 100 um square with a 65 um core, because the stock power grid needs room for its TopMetal1 and TopMetal2 straps. Placement is not timing-driven, because its first step removes buffers and would leave each trim pin wired straight to its output. The flow adds a buffer at the three gain inputs and the eleven outputs, so the routed block has 29 cells against the 15 that the analog benches simulate.
 
-The figures of the routed decoder are listed below. They come from `signoff sim signoff/pga.toml logic --out build/sim_logic` and `signoff sim signoff/pga.toml flow --out build/sim_flow` on a clean clone of commit 5411fed, and the logic and flow benches of the `.ci/run` of commit c09f178 gave the same.
+The figures of the routed logic are listed below. They come from `signoff sim signoff/pga.toml logic flow --out build/sim_logicflow` on the branch that added the trim.
 
 | Figure | Value | Corner |
 |---|---|---|
 | Testbench failures (RTL and gates) | 0 | |
-| Worst setup slack | 11.35 ns (sel3) | slow |
-| Worst hold slack | 8.11 ns (sel1) | fast |
+| Worst setup slack | 11.35 ns (gain1, gain2 and sel0) | slow |
+| Worst hold slack | 8.06 ns (legsel1) | fast |
 | Router, antenna and electrical violations | 0 | slow and fast |
-| Cell area | 131 um2 (73 um2 without the port buffers) | |
+| Cell area | 218 um2 (116 um2 without the port buffers) | |
 | Decoder delay, gain pin to select | 0.65 ns at most | slow |
+| Trim pin to leg select | 0.17 ns at most | slow |
 
-## 9 Notes
+## 9 Gain trim
+
+The trim adds to each virtual ground a current proportional to the output. One 6-bit R-2R ladder of 200 kOhm rppd units a side has its legs switched between outp and outn by transmission gates, so its output sits at the output common mode plus or minus vod c / 64. Each ladder output drives an attenuator (R_A = 400 kOhm, R_B = 57 kOhm), and 400 kOhm carries the attenuated voltage into the virtual ground. The switches carry only the current of a 400 kOhm leg and see the low impedance of the OTA outputs, so the loading does not change with the code. The values and the reason for each are kept in cells/pga_rnet.py. The nominal step, alpha Rfb(G) / (32 R_T), is listed below with the simulated figures.
+
+| Gain | Nominal step | Largest step | Step against nominal | Range, code -32 to 31 |
+|---|---|---|---|---|
+| 1 | 0.00877 % | 0.00902 % | 0.990 to 1.028 | -0.283 % to +0.276 % |
+| 2 | 0.01169 % | 0.01208 % | 0.993 to 1.033 | -0.378 % to +0.369 % |
+| 4 | 0.01403 % | 0.01466 % | 0.992 to 1.045 | -0.456 % to +0.446 % |
+| 8 | 0.01559 % | 0.01667 % | 0.990 to 1.069 | -0.513 % to +0.502 % |
+| 16 | 0.01651 % | 0.01848 % | 0.986 to 1.120 | -0.556 % to +0.545 % |
+
+Each figure is the worst over tt, slow and fast from `make trim-steps` (doc/records/trim_steps.txt), which takes the gain at every code from an operating point and a 1 Hz run of the schematic network with the extracted core. The range column gives the least range over the corners. The rows of the trim, all met in `signoff sim` of their benches at tt, slow and fast, are listed below.
+
+| Row | Limit | Result | Worst at |
+|---|---|---|---|
+| THD at gain 8, codes -32 and 31 (thd_g8_trim) | at most -70 dBc | -82.63 dBc | slow, code 31 |
+| Phase margin at gain 1, codes -32 and 31 (phase_margin_g1_trim) | at least 55 deg | 65.05 deg | fast, 85 C, code -32 |
+| Common-mode phase margin, codes -32 and 31 (cm_phase_margin_g1_trim) | at least 45 deg | 63.43 deg | fast, 85 C |
+| Gain moved by the switches' on-resistance (trim_switch_shift) | at most 0.1 step | 0.023 step | slow, 85 C, code 31 |
+
+The planted fault tests/faults/trim_legs_swapped.patch puts legs 3 and 4 of string P's ladder on each other's rungs. Its build command is `make -B cells/pga_rnet.sch && make netlists`. The trim_steps sweep of the patched copy at tt gives a least step of -7.11 times nominal at gain 1 and -7.45 at gain 16, against 0.992 and 1.016 on the clean circuit.
+
+## 10 Notes
 
 - Each bias output sinks about 10 uA at tt. The current goes as 1/(mu R^2), so it is lowest at the crossing of ff, res wcs and -40 C, where the voltage across the bias resistor in the operating point of `make crossings` gives about 6.6 uA.
 - The level shifter's input inverter uses sg13_lv devices on vdd_core, because they keep about 0.6 V of overdrive at 1.08 V. Each shifter draws about 0.3 uA from VDD while its output is high.
