@@ -174,7 +174,7 @@ The logic bench (`make logic`) runs two testbenches under Icarus, each on the RT
 
 The flow runs the platform ihp-sg13g2 at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. The SDC has a 20 ns virtual clock, 4 ns input and output delays on every port, and a 5 % derate (0.95 early, 1.05 late). The report times the paths to every output and from every input. The die is 100 um square with a 65 um core, because the stock power grid needs room for its TopMetal1 and TopMetal2 straps. Placement is not timing-driven, because its first step removes buffers and would leave each trim pin wired straight to its output. The flow adds a buffer at the three gain inputs and the eleven outputs, so the routed block has 29 cells against the 15 that the analog benches simulate.
 
-The figures of the routed logic are listed below. They come from `signoff sim signoff/pga.toml logic flow --out build/sim_logicflow` on the branch that added the trim.
+The figures of the routed logic are listed below. They come from `signoff sim signoff/pga.toml logic flow --out build/sim_logicflow` on commit 54db00a.
 
 | Figure | Value | Corner |
 |---|---|---|
