@@ -172,42 +172,38 @@ Each failure met while the PGA was designed is listed below with its cause and t
      - With the planted fault high_codes_gain16, ``make netlists`` stopped in tools/vlog2spice.py, so the fault could not be built.
      - The fault drives sel4 from gain2 alone, and Yosys writes that connection as an assign, for which the converter has no cell.
      - synth/pga_ctrl.ys maps direct connections to sg13g2_buf_1 (insbuf) and constants to tie cells (hilomap). The netlist of the decoder is unchanged.
-   * - F49
-     - With R_O on the virtual ground, the trim's share of the gain at gain 16 and code -32 moved by 0.41 of a step between 27 C, 3.3 V and 3.0 V, and by 0.62 of a step at 85 C and 3.0 V, at tt (run of the design review of the trim).
-     - The trim current flowed through the closed tap switch, whose on-resistance (110 Ohm at tt, 221 Ohm at ss and 85 C) scaled the step by Ron / (Rin || Rfb), 5 % at gain 16, so the switch's spread over supply and temperature moved the trimmed gain.
-     - R_O ends on a trim point that a selector (NMOS 8 um, PMOS 24 um) joins to the selected tap, gated by close0..4, so the trim current enters the string at the tap. With the leg switch's size the selector left 0.093 of a step at slow and 85 C, so it is twice that size: 0.058 of a step at most in ``trim_switch_shift``.
+   * - F41
+     - With the attenuator across the outputs feeding the two ladders, the trim steps at gain 1 ran from 0.15 to 2.3 times the nominal step (trim_steps sweep, tt).
+     - The ladders load the attenuator nodes by an amount that changes with the code, and those nodes have 3.5 kOhm of differential source resistance against the ladders' 100 to 200 kOhm. A linear model of the network gave the same spread.
+     - The ladders take their legs from outp and outn, which the OTA holds at a low impedance, and the attenuator follows the ladder outputs. The steps at gain 1 then ran from 0.96 to 1.02 of nominal.
+   * - F42
+     - With a 50 kOhm ladder unit on the outputs, the steps at gain 16 ran from 0.91 to 1.15 of nominal in a pattern that followed the number of legs switched, and the largest was 0.0216 % of gain against 0.02 % (trim_steps sweep, tt).
+     - The ladders' load on the outputs changes with the code, and through the loop's finite gain at gain 16 that moves the gain by up to 0.15 of a step. The operating points of the codes agreed within 1 pV, while the OTA input's share of the output changed by 10 % from code to code in a 1 Hz run.
+     - A 200 kOhm unit (0.5 um by 393.6 um), R_B 57 kOhm and R_O 400 kOhm cut that load four times. The steps at gain 16 run from 1.02 to 1.10 of nominal, the largest 0.0181 %.
+   * - F43
+     - The reset testbench of the logic counted all 512 gain and trim codes as unknown, on the RTL and on the gates, while the outputs it printed were all known.
+     - Icarus Verilog 13 returns 1 from ``$isunknown`` of a concatenation of known vectors (a two-line test gives 1 for ``{a, b}`` and 0 for a and b alone).
+     - One ``$isunknown`` a vector, joined by ``||``.
+   * - F44
+     - The loop_trim deck stopped at tt, -40 C and trim code -32 (operating point failed after gmin and source stepping and the transient fallback), while the other 11 cases of the row ran.
+     - Newton ran the pin drivers' nodes to nan. The same deck converged at codes 0 and -31.
+     - trim_code.spice sets a nodeset on each pin driver's output at its driven level. A 1e11 shunt also converged, but it would have changed every bench.
+   * - F45
+     - The routed logic had trim0 to trim5 wired straight to legsel0 to legsel5, 17 cells in all, so the routed block was not the simulated gate netlist.
+     - Timing-driven global placement starts with remove_buffers, which took out the six sg13g2_buf_1 that synthesis puts on the direct connections, and port buffering skips a feedthrough.
+     - GPL_TIMING_DRIVEN = 0 in flow/config.mk. The routed block has the six trim buffers and 14 port buffers, 29 cells.
+   * - F46
+     - The first trim_steps sweep stopped at slow at every gain ('timestep too small' in the operating point, at code -32 or part way through), while tt and fast ran.
+     - The deck swept the code as a DC sweep, so each point started from the previous code's solution, and at ss and -40 C Newton could not follow the level shifters' latches to their new state. Each point needed gmin stepping, and some failed it.
+     - An operating point and a 1 Hz run for each code, with the trim sources altered between them. At tt and gain 8 its steps agree with the DC sweep's within 0.001 of a step ratio (1.0055 to 1.0574 against 1.006 to 1.057).
    * - F48
      - The power_order bench stopped with 'timestep too small' at slow, vdd_core first and the 1 ms VDD ramp (0.487 ms, node xdut.xbias.pb), in the .ci/run of commit a8c5879.
      - The operating points of every run had been set to start at gmin stepping (noopiter), to save the Newton iterations that never converge on the whole amplifier. The same deck without it ran to its end with every row met, and so did it with trtol 2.
      - noopiter was taken out again. The CPU it saved (13 % on the function and settle benches, 35 % on a worst-case run at slow) is not worth a bench that stops.
-   * - F61
-     - ``signoff sim signoff/pga.toml thd --corner slow --samples 3`` stopped every sample on an undefined parameter, and the case stood in the open items as a fault of signoff.
-     - signoff sim sets a bench's sweep only for rows that carry samples, and the thd rows carry none, so the deck's gain was never set.
-     - The gain is given with ``--at gain=8``. ``make thd-samples`` records 30 samples at slow (THD -85.75 to -81.58 dBc, sigma 0.96 dB), and the open item was removed.
-   * - F62
-     - The THD rows would have passed a wrong gain code or a smaller swing, which both read better.
-     - The thd bench printed the fundamental (fund_vpp), but no row held it.
-     - Project row ``thd_amplitude``, 1.98 to 2.02 Vpp at gains 1 and 8 at every corner. The thd bench gave 1.9972 to 2.0018 Vpp at tt, slow and fast.
-   * - F63
-     - On a planted THD surface whose first fit missed its worst point by +3.04 dB, the refitted surface was judged at +0.17 dB and passed (tests of variation/).
-     - The refit's worst point lay next to the point that had just been added, and the fit error was read from the refit that held that point.
-     - Each THD check uses a fit without the added points that together weigh more than half of the prediction there. The planted case then stays at +2.9 dB and fails.
-   * - F64
-     - At slow the THD worst point of the search (-81.08 dBc) was better than the nominal plus three seeded sigmas (-80.50 dBc), worstcase bench of the ``.ci/run`` of commit c09f178.
-     - The six kept variables leave out 31 % of THD's variance, and the search stayed in the 3-sigma ball.
-     - The THD ball is widened by the ratio of the seeded THD sigma to the kept variables' linear sigma (1.174 at slow). The worst point at slow then re-simulated at -80.69 dBc against -80.49 dBc.
-   * - F65
-     - The worstcase bench at slow stopped on sample_007 (3.186 V, 4.49 C), whose gain-1 operating point failed with 'timestep too small' at node xdut.xctrl._03_ of the gate netlist.
-     - ngspice's operating point does not converge at that one point. The same deck converges without the mismatch moves and at 4.6 C, and itl1=500, itl4=100, gmin=1e-11 and gminsteps=50 with srcsteps=50 did not help.
-     - A sample point whose simulation fails runs once more 0.05 C warmer (cooler at 85 C) within the run limit, and a second failure stops the bench. sample_007 ran at 4.54 C.
-   * - F66
-     - With Debian's python3 first on PATH, the first step of ``.ci/run`` stopped, because pip refused to install into an externally managed environment.
-     - ``.ci/run`` installed its packages into whichever python3 came first.
-     - The packages go into a virtual environment under build/, which comes first on PATH, and python3-venv is installed.
-   * - F67
-     - Documents cited runs that did not exist or could not have made the figure: commit 5411fed, which is not in the history, loop and settle figures at tt and 27 C, where their rows run at -40 and 85 C, and 5.24 mV for the 300-sample offset run, whose record gives 5.07 mV.
-     - Figures were copied by hand from several runs.
-     - The results table is written by tools/results_table.py from the values of one named run and fails on a commit that is not in the history. The cited figures were corrected, and the loop and settle benches were run at tt with ``--at temp=27`` (70.92 deg and 0.521 us) for the figures quoted beside the curves.
+   * - F49
+     - With R_O on the virtual ground, the trim's share of the gain at gain 16 and code -32 moved by 0.41 of a step between 27 C, 3.3 V and 3.0 V, and by 0.62 of a step at 85 C and 3.0 V, at tt (run of the design review of the trim).
+     - The trim current flowed through the closed tap switch, whose on-resistance (110 Ohm at tt, 221 Ohm at ss and 85 C) scaled the step by Ron / (Rin || Rfb), 5 % at gain 16, so the switch's spread over supply and temperature moved the trimmed gain.
+     - R_O ends on a trim point that a selector (NMOS 8 um, PMOS 24 um) joins to the selected tap, gated by close0..4, so the trim current enters the string at the tap. With the leg switch's size the selector left 0.093 of a step at slow and 85 C, so it is twice that size: 0.058 of a step at most in ``trim_switch_shift``.
    * - F51
      - In a probe of the trim bench (one ngspice process, tt, seed 7), ``alterparam`` and ``reset`` between two operating points at the same input gave outputs 2.2 mV apart, where a sample without mismatch repeated to 1e-10 V.
      - ``reset`` parses the deck again, and the kit's statistical sections draw the mismatch anew, so the part under trim changed between its measurements.
@@ -236,3 +232,31 @@ Each failure met while the PGA was designed is listed below with its cause and t
      - The first reading of each sweep stopped with 'indexing a scalar', and ngspice printed 'Too many iterations without convergence' after points that had converged by gmin stepping.
      - A vector of one point is a scalar in ngspice, and the message is left over from the direct iteration that failed before gmin stepping.
      - The first point of each sweep is a start point that is not read. A point counts as solved only when the sweep's length and its counting source read back as expected, whatever ngspice printed.
+   * - F61
+     - ``signoff sim signoff/pga.toml thd --corner slow --samples 3`` stopped every sample on an undefined parameter, and the case stood in the open items as a fault of signoff.
+     - signoff sim sets a bench's sweep only for rows that carry samples, and the thd rows carry none, so the deck's gain was never set.
+     - The gain is given with ``--at gain=8``. ``make thd-samples`` records 30 samples at slow (THD -85.75 to -81.58 dBc, sigma 0.96 dB), and the open item was removed.
+   * - F62
+     - The THD rows would have passed a wrong gain code or a smaller swing, which both read better.
+     - The thd bench printed the fundamental (fund_vpp), but no row held it.
+     - Project row ``thd_amplitude``, 1.98 to 2.02 Vpp at gains 1 and 8 at every corner. The thd bench gave 1.9972 to 2.0018 Vpp at tt, slow and fast.
+   * - F63
+     - On a planted THD surface whose first fit missed its worst point by +3.04 dB, the refitted surface was judged at +0.17 dB and passed (tests of variation/).
+     - The refit's worst point lay next to the point that had just been added, and the fit error was read from the refit that held that point.
+     - Each THD check uses a fit without the added points that together weigh more than half of the prediction there. The planted case then stays at +2.9 dB and fails.
+   * - F64
+     - At slow the THD worst point of the search (-81.08 dBc) was better than the nominal plus three seeded sigmas (-80.50 dBc), worstcase bench of the ``.ci/run`` of commit c09f178.
+     - The six kept variables leave out 31 % of THD's variance, and the search stayed in the 3-sigma ball.
+     - The THD ball is widened by the ratio of the seeded THD sigma to the kept variables' linear sigma (1.174 at slow). The worst point at slow then re-simulated at -80.69 dBc against -80.49 dBc.
+   * - F65
+     - The worstcase bench at slow stopped on sample_007 (3.186 V, 4.49 C), whose gain-1 operating point failed with 'timestep too small' at node xdut.xctrl._03_ of the gate netlist.
+     - ngspice's operating point does not converge at that one point. The same deck converges without the mismatch moves and at 4.6 C, and itl1=500, itl4=100, gmin=1e-11 and gminsteps=50 with srcsteps=50 did not help.
+     - A sample point whose simulation fails runs once more 0.05 C warmer (cooler at 85 C) within the run limit, and a second failure stops the bench. sample_007 ran at 4.54 C.
+   * - F66
+     - With Debian's python3 first on PATH, the first step of ``.ci/run`` stopped, because pip refused to install into an externally managed environment.
+     - ``.ci/run`` installed its packages into whichever python3 came first.
+     - The packages go into a virtual environment under build/, which comes first on PATH, and python3-venv is installed.
+   * - F67
+     - Documents cited runs that did not exist or could not have made the figure: commit 5411fed, which is not in the history, loop and settle figures at tt and 27 C, where their rows run at -40 and 85 C, and 5.24 mV for the 300-sample offset run, whose record gives 5.07 mV.
+     - Figures were copied by hand from several runs.
+     - The results table is written by tools/results_table.py from the values of one named run and fails on a commit that is not in the history. The cited figures were corrected, and the loop and settle benches were run at tt with ``--at temp=27`` (70.92 deg and 0.521 us) for the figures quoted beside the curves.

@@ -4,7 +4,7 @@ This IP is a fully differential programmable-gain amplifier for the ADC front en
 
 ## 1 Block diagram
 
-The amplifier is inverting. One rppd string a side runs from an input pin to the opposite output, and the OTA input is switched to one tap of it, so the tap switches carry no DC current and the gain is a ratio of identical units.
+The amplifier is inverting. One rppd string a side runs from an input pin to the opposite output, and the OTA input is switched to one tap of it, so the tap switches carry no DC current and the gain is a ratio of identical units. The gain trim adds a current proportional to the output at the selected tap, from one R-2R ladder a side whose legs are switched between outp and outn, through an attenuator, a 400 kOhm resistor and a selector switch.
 
 ```
  gain[2:0] --> pga_ctrl --sel[4:0]---> pga_lvlshift x5 --tap[4:0] (VDD levels)
@@ -91,7 +91,7 @@ make test
 
 `make signoff` builds every netlist from source (xschem for the leaf cells, Yosys and tools/vlog2spice.py for the logic), draws the core (Magic), and runs `signoff run signoff/pga.toml`. The project needs the `signoff` command, which judges every row of the specification against the benches under benches/ at the tt, slow and fast corners and over mismatch. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item stands in signoff/pending, which CI prints. `make test` runs the Python tests (pytest) of the measurement and search code, the netlist converter and the kit-rule measure. `.ci/run` installs what it uses and runs both.
 
-Longer sweeps are make targets whose output is recorded under doc/records/: `make offset300` for the 300-sample offset run, `make thd-samples` for 30 mismatch samples of the thd bench at slow and gain 8, `make crossings` for the shortest benches at the crossings of the ranges, `make screen` for the mismatch screen of every candidate, `make model-thd` and `make model-spectrum` for the model's records (section 7), and `make trim-plot` for the plot of gain error against trim code, doc/pga_trim_codes.png (section 9).
+Longer sweeps are make targets whose output is recorded under doc/records/: `make offset300` for the 300-sample offset run, `make thd-samples` for 30 mismatch samples of the thd bench at slow and gain 8, `make crossings` for the shortest benches at the crossings of the ranges, `make screen` for the mismatch screen of every candidate, `make trim-steps` for the gain at every trim code (section 9), `make model-thd` and `make model-spectrum` for the model's records (section 7), and `make trim-plot` for the plot of gain error against trim code, doc/pga_trim_codes.png (section 9).
 
 ## 4 Pins
 
@@ -173,32 +173,35 @@ The records of the model use the tt parameters of model/parameters_tt.txt. `make
 
 A planted fault checks that the model's figures follow the circuit. tests/faults/ota_bias_half.patch draws the OTA's bias sink M5 in pga_bias (a schematic cell, so the fault reaches every simulation) at half the width of M1. The OTA then runs on half its current, and the gain-bandwidth extracted at tt falls from 18.51 to 10.53 MHz against the row's 14 MHz (`signoff sim signoff/pga.toml model --corner tt` on a patched clone). The row's limit is the budget's worst-case gain-bandwidth, which gives 34 dB of loop gain at gain 8 and 30 kHz. In the `.ci/run` of commit c09f178 signoff's own replay of the fault gave 9.01 to 13.31 MHz over the three corners, so row model_gbw caught it.
 
-## 8 Gain logic
+## 8 Gain and trim logic
 
-pga_ctrl decodes the gain pins into one select for each tap. Its Yosys netlist (build/netlist/pga_ctrl.v, nine cells) is converted by tools/vlog2spice.py into the transistor-level netlist that every analog bench simulates, so the analog figures include the decoder's own gates. The same netlist is placed and routed with the OpenROAD flow (flow/, `make flow`), which gives the area, timing and rule figures that a SPICE run does not give. The routed block is not part of the IP's SPICE view.
+pga_ctrl decodes the gain pins into one select for each tap and passes each trim pin to its ladder leg through a buffer. The sign leg is inverted in pga_rnet rather than in the logic, so that the level shifters' low outputs with vdd_core absent give trim code 0. Its Yosys netlist (build/netlist/pga_ctrl.v, 15 cells) is converted by tools/vlog2spice.py into the transistor-level netlist that every analog bench simulates, so the analog figures include the logic's own gates. The same netlist is placed and routed with the OpenROAD flow (flow/, `make flow`), which gives the area, timing and rule figures that a SPICE run does not give. The routed block is not part of the IP's SPICE view.
 
-The logic bench (`make logic`) runs two testbenches under Icarus, each on the RTL and on the gate netlist with the kit's cell models. The truth-table testbench compares the five selects with the decoding of section 4 for every code. The reset testbench starts with every gain pin unknown, drives each code and counts selects that are still x or z. With unknown pins the RTL case falls to its default and gives a known select, so that testbench catches only unknowns that the logic makes from driven pins (an undriven or doubly driven select). The planted fault tests/faults/high_codes_gain16.patch decodes codes 5 to 7 to gain 16, and gives 6 failures (3 codes on the RTL and 3 on the gates) in `signoff sim signoff/pga.toml logic` on a copy with the patch applied and `make netlists` run.
+The logic bench (`make logic`) runs two testbenches under Icarus, each on the RTL and on the gate netlist with the kit's cell models. The truth-table testbench compares the five selects with the decoding of section 4 and the six leg selects with the trim pins, for every trim code at every gain code (512 cases). The reset testbench starts with every gain and trim pin unknown, drives each of the 512 cases and counts outputs that are still x or z. With unknown pins the RTL case falls to its default and gives a known select, so that testbench catches only unknowns that the logic makes from driven pins (an undriven or doubly driven output). The planted fault tests/faults/high_codes_gain16.patch decodes codes 5 to 7 to gain 16, and gives 384 failures (3 gain codes at 64 trim codes, on the RTL and on the gates) in `signoff sim signoff/pga.toml logic` on a copy with the patch applied and `make netlists` run.
 
-The flow runs the platform ihp-sg13g2 at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. The SDC has a 20 ns virtual clock, 4 ns input and output delays on every port, and a 5 % derate (0.95 early, 1.05 late). The die is 100 um square with a 65 um core, because the stock power grid needs room for its TopMetal1 and TopMetal2 straps. The flow adds a buffer at each of the eight ports, so the routed block has 17 cells against the nine that the analog benches simulate.
+The flow runs the platform ihp-sg13g2 at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. The SDC has a 20 ns virtual clock, 4 ns input and output delays on every port, and a 5 % derate (0.95 early, 1.05 late). The report times the paths to every output and from every input. The die is 100 um square with a 65 um core, because the stock power grid needs room for its TopMetal1 and TopMetal2 straps. Placement is not timing-driven, because its first step removes buffers and would leave each trim pin wired straight to its output. The flow adds a buffer at the three gain inputs and the eleven outputs, so the routed block has 29 cells against the 15 that the analog benches simulate.
 
 The figures of the routed decoder are listed below. They come from the logic and flow benches of the `.ci/run` of commit c09f178.
 
 | Figure | Value | Corner |
 |---|---|---|
 | Testbench failures (RTL and gates) | 0 | |
-| Worst setup slack | 11.35 ns (sel3) | slow |
-| Worst hold slack | 8.11 ns (sel1) | fast |
+| Worst setup slack | 11.35 ns (gain1, gain2 and sel0) | slow |
+| Worst hold slack | 8.06 ns (legsel1) | fast |
 | Router, antenna and electrical violations | 0 | slow and fast |
-| Cell area | 131 um2 (73 um2 without the port buffers) | |
+| Cell area | 218 um2 (116 um2 without the port buffers) | |
 | Decoder delay, gain pin to select | 0.65 ns at most | slow |
+| Trim pin to leg select | 0.17 ns at most | slow |
 
 ## 9 Gain trim
+
+The trim adds a current proportional to the output to the string at the selected tap. One 6-bit R-2R ladder of 200 kOhm rppd units a side has its legs switched between outp and outn by transmission gates, so its output sits at the output common mode plus or minus vod c / 64. Each ladder output drives an attenuator (R_A = 400 kOhm, R_B = 57 kOhm), and 400 kOhm carries the attenuated voltage into the tap that the gain code selects, through a selector switch beside the tap switch, so the tap switch carries none of it (failure F49). The switches carry only the current of a 400 kOhm leg and see the low impedance of the OTA outputs, so the loading does not change with the code. The values and the reason for each are kept in cells/pga_rnet.py. The nominal step, alpha Rfb(G) / (32 R_T), is listed below with the simulated figures.
 
 Each gain is trimmed by a 6-bit two's complement code on trim0 to trim5 (1.2 V pins, trim5 the sign), c = -32 trim5 + 16 trim4 + 8 trim3 + 4 trim2 + 2 trim1 + trim0. Code 0 leaves the gain untrimmed, a positive code raises it, and with vdd_core absent the trim is at code 0. One step is alpha Rfb(G) / (32 R_T) of the gain: 0.00877, 0.01169, 0.01403, 0.01559 and 0.01651 % at gains 1 to 16. The microcontroller stores one code for each gain and drives the code of the gain that it selects.
 
 The production procedure (trim/procedure.py, datasheet section 8.1) runs at 27 C, 3.3 V and vdd_core 1.2 V. For each gain it reads the differential input and output at the pins for +/-0.4 V / G a side at code 0, computes the gain error and a code from the nominal step, reads again at that code and moves the code by at most one step. A code beyond -32 to 31 is stored at the end of the range and reported as clipped. A part takes 10 measurements, and the tester must read each gain error to within 0.01 % at 3 sigma.
 
-The trim bench (`python3 -m trim.bench`) runs the procedure on each seeded sample and reads the stored codes at the corner's own supply and temperature. Its results are listed below, from `signoff sim signoff/pga.toml trim --corner CORNER --samples 30 -j 2` on commit 7cf02fe, extracted core.
+The trim bench (`python3 -m trim.bench`) runs the procedure on each seeded sample and reads the stored codes at the corner's own supply and temperature. Its results are listed below, from `signoff sim signoff/pga.toml trim --corner CORNER --samples 30 -j 2` on commit 7cf02fe, extracted core, before the tap selector.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -207,6 +210,25 @@ The trim bench (`python3 -m trim.bench`) runs the procedure on each seeded sampl
 | Least and largest step over nominal (tt rows) | 0.5 to 1.5 | 0.990, 1.095 | 0.988, 1.097 | 0.991, 1.114 |
 
 A sample takes 12 to 13 CPU-s of ngspice on average. `make trim-plot` runs the nominal tt run and plots its sweep of every code into doc/pga_trim_codes.png.
+
+| Gain | Nominal step | Largest step | Step against nominal | Range, code -32 to 31 |
+|---|---|---|---|---|
+| 1 | 0.00877 % | 0.00902 % | 0.990 to 1.028 | -0.283 % to +0.276 % |
+| 2 | 0.01169 % | 0.01208 % | 0.993 to 1.033 | -0.378 % to +0.369 % |
+| 4 | 0.01403 % | 0.01466 % | 0.992 to 1.045 | -0.456 % to +0.446 % |
+| 8 | 0.01559 % | 0.01667 % | 0.990 to 1.069 | -0.513 % to +0.502 % |
+| 16 | 0.01651 % | 0.01848 % | 0.986 to 1.120 | -0.556 % to +0.545 % |
+
+Each figure is the worst over tt, slow and fast from `make trim-steps` (doc/records/trim_steps.txt), which takes the gain at every code from an operating point and a 1 Hz run of the schematic network with the extracted core. These figures come from the circuit before the tap selector, whose tap switch raised the steps at gain 16 by up to 12 %. With the selector, the trim bench's sweep at tt gives 0.957 to 1.031 of nominal. The range column gives the least range over the corners. The rows of the trim, all met in `signoff sim` of their benches at tt, slow and fast, are listed below. The switch row counts the tap selector and comes from the run of commit 6093b15, the others from the circuit before the selector.
+
+| Row | Limit | Result | Worst at |
+|---|---|---|---|
+| THD at gain 8, codes -32 and 31 (thd_g8_trim) | at most -70 dBc | -82.63 dBc | slow, code 31 |
+| Phase margin at gain 1, codes -32 and 31 (phase_margin_g1_trim) | at least 55 deg | 65.05 deg | fast, 85 C, code -32 |
+| Common-mode phase margin, codes -32 and 31 (cm_phase_margin_g1_trim) | at least 45 deg | 63.43 deg | fast, 85 C |
+| Gain moved by the switches' on-resistance (trim_switch_shift) | at most 0.1 step | 0.058 step | slow, 85 C, code 31 |
+
+The planted fault tests/faults/trim_legs_swapped.patch puts legs 3 and 4 of string P's ladder on each other's rungs. The step rows of the trim bench catch it. The trim_steps sweep of the patched copy at tt gives a least step of -7.11 times nominal at gain 1 and -7.45 at gain 16, against 0.992 and 1.016 on the clean circuit.
 
 ## 10 Notes
 
