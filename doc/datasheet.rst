@@ -700,7 +700,7 @@ The trim bench (``python3 -m trim.bench``, a command bench of signoff/pga.toml) 
      - 85 s
      - 53 s
 
-The step rows run at tt in a sign-off. The slow and fast columns come from the nominal runs of the same commands, in which ``--corner`` sets the corner of every row. The 3-sigma figure is taken about the mean. At fast the trimmed errors all fall below zero, because the gain at 85 C and 3.6 V is lower than at 27 C, by 0.015 % on average at gain 16. The same runs print every gain's figures, whose spread (the mean's magnitude plus three sigma) is listed below.
+The same command at tt on commit cb4d19b gave the same rows (0.0187 %, no clipped code, step ratios 0.990 and 1.095) with 15.1 s of ngspice CPU time a sample on average, 23.0 s at most and 77 s for the nominal run, on a machine shared with other runs. The step rows run at tt in a sign-off. The slow and fast columns come from the nominal runs of the same commands, in which ``--corner`` sets the corner of every row. The 3-sigma figure is taken about the mean. At fast the trimmed errors all fall below zero, because the gain at 85 C and 3.6 V is lower than at 27 C, by 0.015 % on average at gain 16. The same runs print every gain's figures, whose spread (the mean's magnitude plus three sigma) is listed below.
 
 .. list-table::
    :header-rows: 1
@@ -757,4 +757,4 @@ The items below are not met or not built, and stand in signoff/pending.
    * - THD mismatch samples in ``signoff sim``
      - ``signoff sim`` runs mismatch samples of the thd bench without the gain of the rows, so every sample stops on an undefined parameter. The worstcase bench's 16 seeded samples of the kit's statistical sections stand in for a THD mismatch run.
    * - CPU time of the trim bench
-     - 12 to 13 CPU-s a seeded sample on average (7 to 23) against an aim of about 8, because about half of the gain changes in its dc sweep fall back to gmin stepping (failure F54). Its 91 runs add about 21 CPU-minutes to a sign-off run.
+     - 12 to 15 CPU-s a seeded sample on average (7 to 23) against an aim of about 8, because about half of the gain changes in its dc sweep fall back to gmin stepping (failure F54). Its 91 runs add about 21 CPU-minutes to a sign-off run.

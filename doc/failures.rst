@@ -187,7 +187,7 @@ Each failure met while the PGA was designed is listed below with its cause and t
    * - F54
      - Gain changes at zero input still fell back to gmin stepping (600 to 1400 iterations) in about half the cases, and the expensive pairs of gains differed between samples. A sample run took 15 to 18 CPU-s against an aim of about 8.
      - Not found. Ramped gain pins (failing at the logic threshold), shunts from every node to ground during the change (failing on the way back) and an order of gains from one sample did not help.
-     - Not fixed. The run starts at gain 16, where its first operating point took about 400 iterations against 1000 at gain 1, measures the corner in a second temperature pass of the same sweep rather than a new analysis, and uses KLU. A sample run now takes 12 to 13 CPU-s on average and 23 at most (the 30-sample runs at tt, slow and fast).
+     - Not fixed. The run starts at gain 16, where its first operating point took about 400 iterations against 1000 at gain 1, measures the corner in a second temperature pass of the same sweep rather than a new analysis, and uses KLU. A sample run now takes 12 to 15 CPU-s on average and 23 at most (the 30-sample runs at tt, slow and fast, and a second one at tt).
    * - F55
      - A trim code changed with ``alter`` inside a running transient stopped with 'Timestep too small', and a 3 us level at gain 1 was still 0.53 mV from its DC value.
      - The code step is abrupt at a time step of tens of ns, and the output settles to 1 ppm only after several microseconds.

@@ -197,7 +197,7 @@ The trim bench (`python3 -m trim.bench`) runs the procedure on each seeded sampl
 | Clipped codes | none | 0 | 0 | 0 |
 | Least and largest step over nominal (tt rows) | 0.5 to 1.5 | 0.990, 1.095 | 0.988, 1.097 | 0.991, 1.114 |
 
-A sample takes 12 to 13 CPU-s on average, which stands in signoff/pending against an aim of about 8. `make trim-plot` runs the nominal tt run and plots its sweep of every code into doc/pga_trim_codes.png.
+A sample takes 12 to 15 CPU-s of ngspice on average, which stands in signoff/pending against an aim of about 8. `make trim-plot` runs the nominal tt run and plots its sweep of every code into doc/pga_trim_codes.png.
 
 ## 10 Notes
 
