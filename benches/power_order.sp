@@ -40,7 +40,9 @@ vsrcn    srcn     0 pwl(0 0 {start_vdd} 0 {start_vdd + ramp_vdd} {vdd / 2})
 
 * trtol 1 rather than 7 makes the step follow the logic's edges while a supply
 * ramps. With the default, a step across the gates' switching let Newton run
-* away on their stack nodes at ff, 3.6 V and -40 C (failure F21).
+* away on their stack nodes at ff, 3.6 V and -40 C (failure F21). The largest
+* step is 200 ns, because with 1 us the 1 ms ramp stopped while the bias woke
+* up (failure F48).
 .option trtol=1
 
 * ------------------------------------------------------------------------------
@@ -52,7 +54,7 @@ vsrcn    srcn     0 pwl(0 0 {start_vdd} 0 {start_vdd + ramp_vdd} {vdd / 2})
 .control
 save v(vdd) v(xdut.xrnet.close0) v(xdut.xrnet.close1) v(xdut.xrnet.close2)
 + v(xdut.xrnet.close3) v(xdut.xrnet.close4)
-tran 10n $&t_stop 0 1u
+tran 10n $&t_stop 0 200n
 
 let half = v(vdd) / 2
 let closed = (v(xdut.xrnet.close0) gt half) + (v(xdut.xrnet.close1) gt half)

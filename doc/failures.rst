@@ -197,9 +197,9 @@ Each failure met while the PGA was designed is listed below with its cause and t
      - The deck swept the code as a DC sweep, so each point started from the previous code's solution, and at ss and -40 C Newton could not follow the level shifters' latches to their new state. Each point needed gmin stepping, and some failed it.
      - An operating point and a 1 Hz run for each code, with the trim sources altered between them. At tt and gain 8 its steps agree with the DC sweep's within 0.001 of a step ratio (1.0055 to 1.0574 against 1.006 to 1.057).
    * - F48
-     - The power_order bench stopped with 'timestep too small' at slow, vdd_core first and the 1 ms VDD ramp (0.487 ms, node xdut.xbias.pb), in the .ci/run of commit a8c5879.
-     - The operating points of every run had been set to start at gmin stepping (noopiter), to save the Newton iterations that never converge on the whole amplifier. The same deck without it ran to its end with every row met, and so did it with trtol 2.
-     - noopiter was taken out again. The CPU it saved (13 % on the function and settle benches, 35 % on a worst-case run at slow) is not worth a bench that stops.
+     - The power_order bench stopped with 'timestep too small' with vdd_core first and the 1 ms VDD ramp: at slow in the .ci/run of commit a8c5879 (0.487 ms, node xdut.xbias.pb), and at tt once the operating points went back to plain Newton (0.358 ms, node inp). The same case ran on the circuit before the trim.
+     - The trim network and the tap selectors add nodes whose step control, with the 1 us largest step, lets Newton run away while the bias wakes up on a slow ramp. Without noopiter, or with trtol 2, a different case of the twelve stopped, so the case is sensitive to the path rather than to one option.
+     - The largest step of the bench is 200 ns (100 ns ran too). All twelve cases then ran at tt, slow and fast, with noopiter and without it.
    * - F49
      - With R_O on the virtual ground, the trim's share of the gain at gain 16 and code -32 moved by 0.41 of a step between 27 C, 3.3 V and 3.0 V, and by 0.62 of a step at 85 C and 3.0 V, at tt (run of the design review of the trim).
      - The trim current flowed through the closed tap switch, whose on-resistance (110 Ohm at tt, 221 Ohm at ss and 85 C) scaled the step by Ron / (Rin || Rfb), 5 % at gain 16, so the switch's spread over supply and temperature moved the trimmed gain.
