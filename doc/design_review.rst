@@ -303,7 +303,7 @@ The drawn OTA and CMFB were read from their scripts, their GDS and their extract
      - Tests of variation/: a planted bump missed by +3 dB stays at +2.9 dB after two refits and fails, where the old check read +0.17 dB, and a planted dip passes after one refit, each with the feature on two different inputs.
      - fixed, tested
    * - E4
-     - Figures named runs that do not exist or could not have made them (commit 5411fed, 70.92 deg and 0.52 us "at tt and 27 C", 5.24 mV against the record's 5.07 mV), and the results were copied by hand into the README and the datasheet.
+     - Figures named runs that do not exist or could not have made them (a commit hash, 5411fed, that is not in the history, 70.92 deg and 0.52 us "at tt and 27 C", 5.24 mV against the record's 5.07 mV), and the results were copied by hand into the README and the datasheet.
      - medium
      - tools/results_table.py writes one results table from signoff's values of one named run into the README's results section and into the file that the datasheet includes. It fails on a missing row, an unparsed value or a commit that is not in the history. The cited figures are corrected (failure F67).
      - Tests of tools/results_table.py (a known table, a missing row, a garbled value, a commit not in the history, a stale table); ``make results`` and ``make check-results``.

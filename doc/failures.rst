@@ -257,6 +257,6 @@ Each failure met while the PGA was designed is listed below with its cause and t
      - ``.ci/run`` installed its packages into whichever python3 came first.
      - The packages go into a virtual environment under build/, which comes first on PATH, and python3-venv is installed.
    * - F67
-     - Documents cited runs that did not exist or could not have made the figure: commit 5411fed, which is not in the history, loop and settle figures at tt and 27 C, where their rows run at -40 and 85 C, and 5.24 mV for the 300-sample offset run, whose record gives 5.07 mV.
+     - Documents cited runs that did not exist or could not have made the figure: a commit hash, 5411fed, which is not in the history, loop and settle figures at tt and 27 C, where their rows run at -40 and 85 C, and 5.24 mV for the 300-sample offset run, whose record gives 5.07 mV.
      - Figures were copied by hand from several runs.
      - The results table is written by tools/results_table.py from the values of one named run and fails on a commit that is not in the history. The cited figures were corrected, and the loop and settle benches were run at tt with ``--at temp=27`` (70.92 deg and 0.521 us) for the figures quoted beside the curves.
