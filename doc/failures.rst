@@ -199,7 +199,7 @@ Each failure met while the PGA was designed is listed below with its cause and t
    * - F48
      - The power_order bench stopped with 'timestep too small' with vdd_core first and the 1 ms VDD ramp: at slow in the .ci/run of commit a8c5879 (0.487 ms, node xdut.xbias.pb), and at tt once the operating points went back to plain Newton (0.358 ms, node inp). The same case ran on the circuit before the trim.
      - The trim network and the tap selectors add nodes whose step control, with the 1 us largest step, lets Newton run away while the bias wakes up on a slow ramp. Without noopiter, or with trtol 2, a different case of the twelve stopped, so the case is sensitive to the path rather than to one option.
-     - The largest step of the bench is 200 ns (100 ns ran too). All twelve cases then ran at tt, slow and fast, with noopiter and without it. noopiter itself was taken out again, because in the same .ci/run the loop runs of pga_ota.toml at -40 C were still in their operating point after 16 minutes, where they had taken seconds without it.
+     - The largest step of the bench is 200 ns (100 ns ran too). All twelve cases then ran at tt, slow and fast, with noopiter and without it.
    * - F49
      - With R_O on the virtual ground, the trim's share of the gain at gain 16 and code -32 moved by 0.41 of a step between 27 C, 3.3 V and 3.0 V, and by 0.62 of a step at 85 C and 3.0 V, at tt (run of the design review of the trim).
      - The trim current flowed through the closed tap switch, whose on-resistance (110 Ohm at tt, 221 Ohm at ss and 85 C) scaled the step by Ron / (Rin || Rfb), 5 % at gain 16, so the switch's spread over supply and temperature moved the trimmed gain.
