@@ -196,6 +196,10 @@ Each failure met while the PGA was designed is listed below with its cause and t
      - The first trim_steps sweep stopped at slow at every gain ('timestep too small' in the operating point, at code -32 or part way through), while tt and fast ran.
      - The deck swept the code as a DC sweep, so each point started from the previous code's solution, and at ss and -40 C Newton could not follow the level shifters' latches to their new state. Each point needed gmin stepping, and some failed it.
      - An operating point and a 1 Hz run for each code, with the trim sources altered between them. At tt and gain 8 its steps agree with the DC sweep's within 0.001 of a step ratio (1.0055 to 1.0574 against 1.006 to 1.057).
+   * - F47
+     - In the .ci/run of commit a8c5879 the loop runs of pga_ota.toml at tt and slow, -40 C, were still in their operating point after 16 minutes. The same bench in pga.toml, with the CMFB extracted as well, met every row.
+     - Not found. Every stepping method and the transient fallback fail in turn, and a nodeset on the trim pins' drivers did not help. With noopiter the slow case converged (70.8 deg) and the tt case still did not within 5 minutes.
+     - Not fixed. The row stands in signoff/pending as not measured.
    * - F48
      - The power_order bench stopped with 'timestep too small' with vdd_core first and the 1 ms VDD ramp: at slow in the .ci/run of commit a8c5879 (0.487 ms, node xdut.xbias.pb), and at tt once the operating points went back to plain Newton (0.358 ms, node inp). The same case ran on the circuit before the trim.
      - The trim network and the tap selectors add nodes whose step control, with the 1 us largest step, lets Newton run away while the bias wakes up on a slow ramp. Without noopiter, or with trtol 2, a different case of the twelve stopped, so the case is sensitive to the path rather than to one option.
