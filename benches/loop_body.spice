@@ -87,9 +87,18 @@ xdrvt5 pin_trim5 trim5 vdd_core vss sg13g2_buf_1
 * A loop whose phase at 10 Hz is not near 0 deg is positive feedback and
 * gets a margin of -180 deg. T at 10 Hz is the low-frequency loop gain. The
 * deck runs the first {cases} cases, each figure printed once its case ran.
+* A case whose analysis fails prints 'failed' for its margin and for the
+* worst margins, so the rows that read them fail too. Every plot is
+* destroyed at the end of a case, so a failed case can't read the figures
+* of the case before it.
 .csparam vcore = {vdd_core}
 
+* ngspice falls back to a transient operating point when gmin and source
+* stepping fail. Its default 100 ns step stops with 'timestep too small' at
+* gain 1, tt and -40 C with the drawn OTA and the schematic CMFB, where a
+* 10 ns step converges (failure F47).
 .control
+optran 1 1 1 10n 30u 0
 save otap otan outp outn vprobep#branch vproben#branch
 
 * Cases: gain code, mode (0 differential, 1 common), extra 0.1 pF a ground
@@ -98,6 +107,7 @@ compose modes values  0 1  0  0 1  0 1  0 1  0 1
 compose extra values  0 0  1  0 0  0 0  0 0  0 0
 set pm_min = 1000
 set cm_pm_min = 1000
+set failed = 0
 let n = 0
 while n < cases
   let code = codes[n]
@@ -125,6 +135,7 @@ while n < cases
   alter @iprobep[acmag] = 1
   alter @iproben[acmag] = $&mode
   ac dec 40 10 1g
+  let pm = -1000
   let ip = (i(vprobep) + mode * i(vproben)) / 2
   let ti = -ip / (ip + 1)
   let t = ({$run1}.tv * ti - 1) / ({$run1}.tv + ti + 2)
@@ -140,18 +151,26 @@ while n < cases
     let pm = -180
   end
   let f_mhz = f_unity / 1e6
-  echo "case $&n code $&code mode $&mode extra $&cvg F: unity $&f_mhz MHz, margin $&pm deg, T $&t_lf dB at 10 Hz, $&t_10k dB at 10 kHz, $&t_30k dB at 30 kHz"
+  let ok = pm gt -999
+  if ok
+    set pm_text = "$&pm"
+    echo "case $&n code $&code mode $&mode extra $&cvg F: unity $&f_mhz MHz, margin $&pm deg, T $&t_lf dB at 10 Hz, $&t_10k dB at 10 kHz, $&t_30k dB at 30 kHz"
+  else
+    set pm_text = "failed"
+    set failed = 1
+    echo "case $&n code $&code mode $&mode extra $&cvg F: failed"
+  end
 
   if n eq 0
-    set pm_deg = "$&pm"
+    set pm_deg = "$pm_text"
     set ugf_mhz = "$&f_mhz"
   end
   if n eq 1
-    set cm_pm_deg = "$&pm"
+    set cm_pm_deg = "$pm_text"
     set cm_ugf_mhz = "$&f_mhz"
   end
   if n eq 2
-    set pm_vg_extra_deg = "$&pm"
+    set pm_vg_extra_deg = "$pm_text"
   end
   if n eq 7
     set t_g8_10k_db = "$&t_10k"
@@ -160,7 +179,7 @@ while n < cases
   if n eq 9
     set t_g16_lf_db = "$&t_lf"
   end
-  if extra[n] eq 0
+  if ok and (extra[n] eq 0)
     if mode lt 0
       if pm < $pm_min
         set pm_min = "$&pm"
@@ -171,7 +190,7 @@ while n < cases
       end
     end
   end
-  destroy $run1
+  destroy all
   let n = n + 1
 end
 
@@ -190,8 +209,13 @@ if $?t_g16_lf_db
   echo "t_g16_lf_db = $t_g16_lf_db"
 end
 if cases ge 11
-  echo "pm_min_deg = $pm_min"
-  echo "cm_pm_min_deg = $cm_pm_min"
+  if $failed
+    echo "pm_min_deg = failed"
+    echo "cm_pm_min_deg = failed"
+  else
+    echo "pm_min_deg = $pm_min"
+    echo "cm_pm_min_deg = $cm_pm_min"
+  end
 end
 .endc
 

@@ -198,8 +198,8 @@ Each failure met while the PGA was designed is listed below with its cause and t
      - An operating point and a 1 Hz run for each code, with the trim sources altered between them. At tt and gain 8 its steps agree with the DC sweep's within 0.001 of a step ratio (1.0055 to 1.0574 against 1.006 to 1.057).
    * - F47
      - In the .ci/run of commit a8c5879 the loop runs of pga_ota.toml at tt and slow, -40 C, were still in their operating point after 16 minutes. The same bench in pga.toml, with the CMFB extracted as well, met every row.
-     - Not found. Every stepping method and the transient fallback fail in turn, and a nodeset on the trim pins' drivers did not help. With noopiter the slow case converged (70.8 deg) and the tt case still did not within 5 minutes.
-     - Not fixed. The row stands in signoff/pending as not measured.
+     - The operating point at gain 1 fails every stepping method with this netlist order, with noopiter, nodesets at the converged node voltages of the OTA, CMFB and bias, 100 gmin and source steps, or KLU. ngspice's transient fallback then stops with 'timestep too small' at its default 100 ns step, also with a supply ramp. A power-up transient of the same deck at a 20 ns step settles cleanly (outputs 1.647 V, equal), so the circuit has its operating point and the fallback's step is what fails.
+     - The loop bench sets the fallback's step to 10 ns over 30 us (``optran 1 1 1 10n 30u 0``), so stepping is still tried first. The tt case at -40 C then gives 67.10 deg and T 92.95 dB at 10 Hz, as the schematic gives (67.06 deg, 92.95 dB), and pga_ota.toml's loop ran at every corner and temperature in 7 minutes on 8 cores (worst 61.9 deg at fast, 85 C). The fallback starts from where stepping left off: with source stepping skipped it failed again, and with ngspice's supply ramp it settled on a wrong point (-180 deg, T -117 dB), so neither is used. signoff notes each run whose operating point came from the fallback.
    * - F48
      - The power_order bench stopped with 'timestep too small' with vdd_core first and the 1 ms VDD ramp: at slow in the .ci/run of commit a8c5879 (0.487 ms, node xdut.xbias.pb), and at tt once the operating points went back to plain Newton (0.358 ms, node inp). The same case ran on the circuit before the trim.
      - The trim network and the tap selectors add nodes whose step control, with the 1 us largest step, lets Newton run away while the bias wakes up on a slow ramp. Without noopiter, or with trtol 2, a different case of the twelve stopped, so the case is sensitive to the path rather than to one option.
@@ -264,3 +264,7 @@ Each failure met while the PGA was designed is listed below with its cause and t
      - Documents cited runs that did not exist or could not have made the figure: a commit hash, 5411fed, which is not in the history, loop and settle figures at tt and 27 C, where their rows run at -40 and 85 C, and 5.24 mV for the 300-sample offset run, whose record gives 5.07 mV.
      - Figures were copied by hand from several runs.
      - The results table is written by tools/results_table.py from the values of one named run and fails on a commit that is not in the history. The cited figures were corrected, and the loop and settle benches were run at tt with ``--at temp=27`` (70.92 deg and 0.521 us) for the figures quoted beside the curves.
+   * - F68
+     - In the loop bench a case whose operating point failed was left out of the worst margins without a trace: at tt and -40 C in the .ci/run of commit a8c5879 the first three cases gave no value, and pm_min_deg still printed 73.97 deg from the other cases.
+     - The worst margins were updated by a comparison that ngspice skips with an error when the margin was never computed, and the figures of a case were read from the plot of the case before it when its own analysis failed.
+     - Each case starts its margin at -1000 after its analyses and destroys every plot at its end. A case left at -1000 prints 'failed', which the margin rows and both worst margins print too, so the rows fail. A run whose operating point was made to fail printed 'failed' for every margin.
