@@ -34,51 +34,60 @@ The signal polarity is outp - outn = G (inp - inn). The blocks are listed below.
 
 ## 2 Results
 
-The results come from the values of one sign-off run of signoff/pga.toml. `make results` writes this section, and doc/results.rst that the datasheet includes, with tools/results_table.py from the values file, commit and command named in the Makefile. `make check-results` fails when either differs from the script's output. No values file of a run has been committed yet, so the section below still holds the figures copied from the run of commit c09f178.
+The results come from the values of one sign-off run of signoff/pga.toml, in `.ci/run` on a clean clone of commit e8e2fdc. `make results` writes this section, and doc/results.rst that the datasheet includes, with tools/results_table.py from the values file (doc/records/signoff_values.csv, copied from that run's build/signoff/pga/spec/values.csv), commit and command named in the Makefile. `make check-results`, which `.ci/run` calls, fails when either differs from the script's output.
 
 <!-- begin results table -->
 
-Every figure below is the worst over the tt, slow and fast corners (and the mismatch samples where the row has them) from one run of `.ci/run` on a clean clone of commit c09f178, which ran `signoff run` on signoff/pga.toml, signoff/pga_ota.toml and signoff/pga_cmfb.toml, each ending SIGNOFF PASS, in 25.8 minutes. Later runs on commits 29d7a23 and 42b297d gave the same figures in 26.8 and 27.0 minutes. "Extracted core" means that pga_ota and pga_cmfb were simulated from their C-only extraction inside the schematic netlists of the other cells. The datasheet, doc/datasheet.rst, gives the same figures with their benches.
+Results of `signoff run signoff/pga.toml` on commit e8e2fdc. Each result is the value nearest its limit, and the column Worst at names its corner, sweep point and samples.
 
-| Row | Limit | Result | Worst at | From | Status |
+| Row | Description | Limit | Result | Worst at | Source |
 |---|---|---|---|---|---|
-| THD at gain 8, 10 kHz, 2 Vpp | at most -70 dBc | -83.49 dBc | slow | extracted core | met |
-| THD at gain 8, worst point of the search | at most -70 dBc | -81.08 dBc | slow | extracted core | met |
-| THD at gain 1 (stretch) | at most -80 dBc | -100.58 dBc | tt | extracted core | met |
-| Gain error at gain 16, 3 sigma of 30 samples | within 1.5 % | -0.333 % | fast | extracted core | met |
-| Gain error, gains 1 to 16, typical | at most 1.5 % | 0.023 % | tt | extracted core | met |
-| Gain error, gains 1 to 16 | at most 1.5 % | 0.037 % | fast | extracted core | met |
-| Input-referred offset, 3 sigma of 30 samples | within 10 mV | -5.98 mV | tt, gain 1 | extracted core | met |
-| Settling of a 2 V step to 0.1 %, gain 8 | at most 1.5 us | 0.661 us | slow, 85 C | extracted core | met |
-| Differential phase margin at gain 1 | at least 55 deg | 66.1 deg | fast, 85 C | extracted core | met |
-| Common-mode phase margin at gain 1 | at least 45 deg | 64.5 deg | fast, 85 C | extracted core | met |
-| Start-up after a supply ramp | at most 20 us | 1.20 us | slow | extracted core | met |
-| Quiescent supply current, typical | at most 1.2 mA | 0.476 mA | tt | extracted core | met |
-| Output common mode from VDD/2 | at most 50 mV | 4.37 mV | fast | extracted core | met |
-| Noise at gain 16, 10 kHz (stretch) | at most 25 nV/rtHz | 33.2 nV/rtHz | fast | extracted core | missed |
-| Model THD against transistors, gain 8 | within 3 dB | 0.69 dB | tt | model against extracted core | met |
-| Gain logic testbenches, RTL and gates | no failure | 0 | | logic bench | met |
-| Setup and hold slack of the routed logic | at least 0 ns | 11.35 ns (slow), 8.11 ns (fast) | | flow bench | met |
-| Routing and rule violations of the routed logic | none | 0 | | flow bench | met |
-
-The project's own rows hold in the same run. They are listed below.
-
-| Row | Limit | Result | Worst at | From |
-|---|---|---|---|---|
-| Phase margin, every gain code | at least 55 deg | 66.1 deg | fast, 85 C | extracted core |
-| Common-mode phase margin, every gain code | at least 45 deg | 64.5 deg | fast, 85 C | extracted core |
-| Loop gain at gain 16, low frequency | at least 50.4 dB | 68.6 dB | fast, 85 C | extracted core |
-| Least Vds - Vdsat of the OTA, at rest | at least 50 mV | 60.2 mV | slow, 3.0 V | schematic OTA |
-| Least Vds - Vdsat of the OTA, output peaks | at least 50 mV | 59.9 mV | fast, 3.6 V | schematic OTA |
-| Output common mode, 3 sigma of 30 samples | within 50 mV | -32.2 mV | tt | extracted core |
-| Start-up from the zero-current state | at most 20 us | 0.24 us | slow, 3.0 V | extracted core |
-| Recovery from outputs latched at VDD | at most 50 mV | 4.15 mV | fast | extracted core |
-| Closed taps through supply orders and gain changes | at least 1, one at the end | 1 | every case | extracted core |
-| OTA gain-bandwidth with its load, for the model | at least 14 MHz | 15.70 MHz | slow | extracted core |
+| function_typical | Gain error, worst of gains 1 to 16, typical | at most 1.5 % | 0.023538 % | tt | specification |
+| function_corners | Gain error, worst of gains 1 to 16 | at most 1.5 % | 0.038422 % | fast | specification |
+| output_cm | Output common mode from half supply, worst of gains 1 to 16 | at most 50 mV | 4.37 mV | fast | specification |
+| thd_g8 | THD at gain 8, 10 kHz, 2 Vpp differential output | at most -70 dBc | -83.026 dBc | slow gain=8 | specification |
+| thd_g8_worst | THD at gain 8, re-simulated at the fitted worst point of the corner | at most -70 dBc | -80.356 dBc | slow | specification |
+| thd_g1 | THD at gain 1, 10 kHz, 2 Vpp differential output (stretch) | at most -80 dBc | -99.969 dBc | tt gain=1 | specification |
+| gain_error_g16 | Gain error at gain 16, finite loop gain included, 3 sigma | -1.5 to 1.5 % | -0.36263 % | fast gain=16, 3sigma of 30 samples | specification |
+| offset | Input-referred offset, 3 sigma | -10 to 10 mV | -6.8632 mV | tt gain=1, 3sigma of 30 samples | specification |
+| settling_g8 | Settling of a 2 V output step to 0.1 %, gain 8, into the load | at most 1.5 us | 0.66025 us | slow temp=85 | specification |
+| phase_margin_g1 | Differential loop phase margin at gain 1 | at least 55 deg | 61.905 deg | fast temp=85 | specification |
+| cm_phase_margin | Common-mode loop phase margin at gain 1 | at least 45 deg | 63.41 deg | fast temp=85 | specification |
+| startup | Start-up after a supply ramp, bias and output common mode settled | at most 20 us | 1.2007 us | slow | specification |
+| supply_current | Quiescent current from the 3.3 V supply | at most 1.2 mA | 0.47584 mA | tt | specification |
+| noise_g16 | Input-referred noise density at gain 16 and 10 kHz, from .noise (stretch) | at most 25 nV/rtHz | 33.361 nV/rtHz | fast gain=16 | specification |
+| model_thd_g8 | Model THD at gain 8 against the transistors | at most 3 dB | 0.71411 dB | tt | specification |
+| logic_bench | Failures of the self-checking and reset benches of the gain logic | at most 0 | 0 | tt | specification |
+| logic_setup_slack | Worst setup slack of the routed logic, slow and fast, 5 % derate | at least 0 ns | 11.35 ns | tt | specification |
+| logic_hold_slack | Worst hold slack of the routed logic, slow and fast, 5 % derate | at least 0 ns | 8.06 ns | tt | specification |
+| logic_violations | Routing and design-rule violations of the routed logic | at most 0 | 0 | tt | specification |
+| power_order_taps_min | Closed taps, fewest while VDD is up, either supply order | at least 1 | 1 | tt order=0 ramp=1e-06 | project |
+| power_order_taps_end | Closed taps once both supplies are up | 1 to 1 | 1 | tt order=0 ramp=1e-06 | project |
+| tap_handover_taps_min | Closed taps, fewest through gain changes and a vdd_core ramp-down | at least 1 | 1 | tt ramp=1e-06 | project |
+| tap_handover_gain1_tap | The gain-1 tap is the one closed once vdd_core is gone | at least 1 | 1 | tt ramp=1e-06 | project |
+| phase_margin_all_gains | Differential loop phase margin, worst of gain codes 0 to 4 | at least 55 deg | 61.905 deg | fast temp=85 | project |
+| cm_phase_margin_all_gains | Common-mode loop phase margin, worst of gain codes 0 to 4 | at least 45 deg | 63.41 deg | fast temp=85 | project |
+| loop_gain_g16_lf | Differential loop gain at 10 Hz, gain 16 | at least 50.4 dB | 68.346 dB | fast temp=85 | project |
+| power_order_gain_tap | The tap of the driven gain code is the one closed at the end | at least 1 | 1 | tt order=0 ramp=1e-06 | project |
+| startup_static | Start-up from the zero-current state at a fixed supply | at most 20 us | 0.23789 us | slow vdd=3.0 | project |
+| cm_recover | Output common mode 20 us after release from outputs latched at VDD | at most 50 mV | 4.155 mV | fast | project |
+| output_cm_mismatch | Output common mode from half supply, 3 sigma | -50 to 50 mV | -28.043 mV | tt gain=1, 3sigma of 30 samples | project |
+| ota_saturation_rest | Least Vds - Vdsat of the OTA devices at rest, gain 8, schematic | at least 50 mV | 60.225 mV | slow vdd=3.0 | project |
+| ota_saturation_peak | Least Vds - Vdsat of the OTA devices at +/-1 V differential output, gain 8, schematic | at least 50 mV | 59.312 mV | fast vdd=3.6 | project |
+| model_gbw | OTA gain-bandwidth with its load, extracted for the model at gain 8 | at least 14 MHz | 15.523 MHz | slow | project |
+| thd_amplitude | Fundamental of the differential output in the THD runs, gains 1 and 8 | 1.98 to 2.02 Vpp | 1.9972 Vpp | fast gain=8 | project |
+| thd_g8_trim | THD at gain 8, 10 kHz, 2 Vpp, trim code -32 and 31 | at most -70 dBc | -82.635 dBc | slow gain=8 trim=31 | project |
+| phase_margin_g1_trim | Differential loop phase margin at gain 1, trim code -32 and 31 | at least 55 deg | 61.724 deg | fast temp=85 trim=-32 | project |
+| cm_phase_margin_g1_trim | Common-mode loop phase margin at gain 1, trim code -32 and 31 | at least 45 deg | 63.41 deg | fast temp=85 trim=-32 | project |
+| trim_switch_shift | Gain moved by the ladder and tap-selector switches' on-resistance, in trim steps, code -32 and 31 | at most 0.1 | 0.057991 | slow temp=85 trim=31 | project |
+| trim_error | Gain error after trim, worst of gains 1 to 16, 3 sigma | -0.05 to 0.05 % | -0.018799 % | tt, 3sigma of 30 samples | project |
+| trim_clipped | Trim codes clipped at the end of the range, gains 1 to 16 | at most 0 | 0 | tt sample 1 | project |
+| trim_step_min | Least step of one trim code over its nominal step, every code and gain | at least 0.5 | 0.95679 | tt | project |
+| trim_step_max | Largest step of one trim code over its nominal step, every code and gain | at most 1.5 | 1.031 | tt | project |
 
 <!-- end results table -->
 
-pga_ota.toml and pga_cmfb.toml pass DRC and LVS, with a phase margin of 66.1 deg (gain 1) and a common-mode phase margin of 66.1 deg on each cell's extraction at fast and 85 C. The worst-case search, the 30-sample THD run at slow, the 300-sample offset run and the crossings of the ranges are described with their records in the datasheet, section 6 Design-specific corners. The open items are listed in signoff/pending.
+In the same run pga_ota.toml and pga_cmfb.toml passed DRC and LVS, with a differential phase margin at gain 1 of 61.9 deg on the OTA's extraction and a common-mode phase margin of 65.0 deg on the CMFB's extraction, both worst at fast and 85 C. The worst-case search, the 30-sample THD run at slow, the 300-sample offset run and the crossings of the ranges are described with their records in the datasheet, section 6 Design-specific corners. The open items are listed in signoff/pending.
 
 ## 3 Use
 
