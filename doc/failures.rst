@@ -268,3 +268,7 @@ Each failure met while the PGA was designed is listed below with its cause and t
      - In the loop bench a case whose operating point failed was left out of the worst margins without a trace: at tt and -40 C in the .ci/run of commit a8c5879 the first three cases gave no value, and pm_min_deg still printed 73.97 deg from the other cases.
      - The worst margins were updated by a comparison that ngspice skips with an error when the margin was never computed, and the figures of a case were read from the plot of the case before it when its own analysis failed.
      - Each case starts its margin at -1000 after its analyses and destroys every plot at its end. A case left at -1000 prints 'failed', which the margin rows and both worst margins print too, so the rows fail. A run whose operating point was made to fail printed 'failed' for every margin.
+   * - F69
+     - A loop bench that injected both loops in each analysis, to halve its operating points (a differential voltage with a common-mode current, then a common-mode voltage with a differential current), gave 64.85 deg and 48.47 deg at gain 1, tt and -40 C, where separate injections give 67.06 and 67.74 deg (schematic, ``signoff sim``).
+     - The differential voltage drive leaks about 1e-3 of itself into the common mode near the unity-gain frequency (1.0e-3 at 6.3 MHz, 0.7e-3 at 10 MHz, tt and 85 C, schematic). The injections are weighed 1 V against 1 A, so a leak of that size from the larger response can be as large as the other loop's own signal. This cause was not checked further, for example by scaling the current injection.
+     - Not used: the bench keeps one injection an analysis. The configurations of the drawn cells run only the two cases at gain 1 that their rows read (benches/loop_g1.sp).

@@ -133,7 +133,7 @@ Each figure is reported as the worst simulated point inside its box and ball, se
 
 ## 6 Layout
 
-pga_ota and pga_cmfb are drawn by one Magic Tcl script each under layout/, which `make layout` runs in batch to write build/gds/CELL.gds. The GDS is never committed. Each drawn cell has its own configuration of kind analog (signoff/pga_ota.toml, signoff/pga_cmfb.toml) with DRC, LVS against the schematic and its stability row on the extraction, and every bench of signoff/pga.toml simulates their C-only extraction inside the schematic network. The plots doc/pga_ota_layout.png and doc/pga_cmfb_layout.png are written by `make plots`, which also writes the datasheet's curves (doc/datasheet.rst) from the plot testbenches of sweeps/plots.toml at tt on the extracted core.
+pga_ota and pga_cmfb are drawn by one Magic Tcl script each under layout/, which `make layout` runs in batch to write build/gds/CELL.gds. The GDS is never committed. Each drawn cell has its own configuration of kind analog (signoff/pga_ota.toml, signoff/pga_cmfb.toml) with DRC, LVS against the schematic and its stability row on the extraction (benches/loop_g1.sp, the loop bench at gain 1 only), and every bench of signoff/pga.toml simulates their C-only extraction inside the schematic network. The plots doc/pga_ota_layout.png and doc/pga_cmfb_layout.png are written by `make plots`, which also writes the datasheet's curves (doc/datasheet.rst) from the plot testbenches of sweeps/plots.toml at tt on the extracted core.
 
 | Cell | Size | Matching |
 |---|---|---|
