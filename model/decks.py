@@ -12,8 +12,16 @@ FUNDAMENTAL  = 10e3
 MODEL_NAME   = "pga_model"
 MODEL_OPTIONS = "method=gear reltol=1e-7 abstol=1e-15 vntol=1e-12"
 
-# The thd bench's record: two coherent periods after 19 us of settling
+# The model's record: two coherent periods after 19 us of settling, at a
+# 20 ns step, because the model's records reach far below -120 dBc
 TRAN         = "tran 20n 220u 19u 20n"
+
+# The transistors' record: one period after 19 us of settling at a 200 ns
+# step, as in the thd bench. At tt and gain 8 it gave THD 0.003 dB from the
+# model's record (-100.350 against -100.353 dBc at 1 Vpp, -89.277 against
+# -89.279 dBc at 2 Vpp, model bench decks of the .ci/run of commit e8e2fdc
+# run both ways) in 16 CPU-s against 139.
+TRANSISTOR_TRAN = "tran 200n 120u 19u 200n"
 
 # Input-referred density at 10 kHz, read from the spectrum in front of the
 # integrated plot, because meas does not work on noise plots
@@ -102,7 +110,7 @@ def transistor_thd(setup, gain, vpp):
         "",
         ".control",
         "save v(outp) v(outn)",
-        TRAN,
+        TRANSISTOR_TRAN,
         "wrdata thd.dat v(outp) v(outn)",
         "echo run_complete",
         ".endc",
