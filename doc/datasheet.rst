@@ -200,7 +200,7 @@ Every curve below is simulated at tt (3.3 V, 27 C) on the extracted core, as sig
 6 Design-specific corners
 =========================
 
-THD, gain error and offset are budgeted on corners of this design, found by the package variation/ (``python3 -m variation.worstcase``), which runs as the worstcase bench at tt, slow and fast. Its candidates are the difference of each matched pair that moves offset or gain, the common part of the class-AB and output pairs, the unpaired devices of the bias core and of the class-AB replicas, and the string parts before and after the gain-16 tap. Each is moved by one sigma with ngspice's alter. Six variables are kept, and 16 seeded samples of the kit's statistical sections are simulated at the corner. The THD ball is widened from 3 sigma by the ratio of the samples' THD sigma to the linear THD sigma of the kept variables, so that the THD worst point carries the variance that the six variables leave out. A quadratic surface in supply, temperature and the six variables is fitted from 62 points, and each figure's worst point in the supply and temperature box and its ball (the widened one for THD, 3 sigma for gain error and offset) is simulated again on the transistors. A THD point that the fit misses by more than 1 dB is added to the fit, at most twice, and every THD point is judged against a fit that leaves out the added points pinning it there.
+THD, gain error and offset are budgeted on corners of this design, found by the package variation/ (``python3 -m variation.worstcase``), which runs as the worstcase bench at tt, slow and fast. Its candidates are the difference of each matched pair that moves offset or gain, the common part of the class-AB and output pairs, the unpaired devices of the bias core and of the class-AB replicas, and the string parts before and after the gain-16 tap. Each is moved by one sigma with ngspice's alter. Each run simulates THD at gain 8 with the thd bench's stimulus and record at twice its step (400 ns), gain 16 from two input levels and the offset at gain 1; the THD worst point runs once more at the thd bench's 200 ns step, and the bench fails when the two differ by more than 0.1 dB. Six variables are kept, and 16 seeded samples of the kit's statistical sections are simulated at the corner. The THD ball is widened from 3 sigma by the ratio of the samples' THD sigma to the linear THD sigma of the kept variables, so that the THD worst point carries the variance that the six variables leave out. A quadratic surface in supply, temperature and the six variables is fitted from 62 points, and each figure's worst point in the supply and temperature box and its ball (the widened one for THD, 3 sigma for gain error and offset) is simulated again on the transistors. A THD point that the fit misses by more than 1 dB is added to the fit, at most twice, and every THD point is judged against a fit that leaves out the added points pinning it there.
 
 The screen of every candidate (``make screen``, doc/records/screen.txt) ran 95 simulations a corner over 94 candidates at tt, slow and fast, and kept the same six variables at each corner. They are listed below with their change per sigma at tt.
 

@@ -46,7 +46,7 @@ The plan was read by reviewers who had no part in it, each of whom worked concre
      - high
      - At most 50 candidates, one THD run at most 10 s, at most 120 runs a corner, no planted fault on its row.
      - worstcase bench at every corner, with ``runs``, ``cpu_s`` and ``run_cpu_max_s`` printed.
-     - run in sign-off, at most 119 runs a corner (36 candidates at most, 62 sample points, three worst points, two refits, 16 seeded samples), held by a test of variation/. The worstcase bench prints ``runs``, ``cpu_s`` and ``run_cpu_max_s``.
+     - run in sign-off, at most 120 runs a corner (the nominal screen run and 35 candidates at most, 62 sample points, three worst points, two refits, the THD worst point again at the thd bench's step, 16 seeded samples), held by a test of variation/. The worstcase bench prints ``runs``, ``cpu_s`` and ``run_cpu_max_s``.
    * - R6
      - Offset at gain 1 is twice the OTA offset, and a 30-sample 3-sigma estimate scatters by 13 %.
      - medium
@@ -231,7 +231,7 @@ The repairs of D1 and D6 were read by a reviewer who had no part in them, at com
    * - E1
      - With 8 seeded samples and a bound of 0.5 on the sigma ratio, a THD surface that explains 25 % of the variance passed 57 % of the time, and the fixed seeds 101 to 108 gave 0.667 dB at slow where 32 seeds give 0.905 dB.
      - medium
-     - 16 seeds and a bound of 0.6. A surface that explains 10 % of the variance then passes with a chance of 0.3 %, 25 % with 21 %, and one that explains 62 % (the slow screen) fails with 4 %. The search keeps at most 36 candidates, so that the run stays within 120 runs.
+     - 16 seeds and a bound of 0.6. A surface that explains 10 % of the variance then passes with a chance of 0.3 %, 25 % with 21 %, and one that explains 62 % (the slow screen) fails with 4 %. The search keeps at most 35 candidates, so that the run stays within 120 runs.
      - worstcase bench; tests of the spread bound and of the run budget.
    * - E2
      - The figures in the reasons of the entries left out of the search did not match a screen of the current design, and no screen record was committed.

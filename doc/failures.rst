@@ -272,3 +272,7 @@ Each failure met while the PGA was designed is listed below with its cause and t
      - A loop bench that injected both loops in each analysis, to halve its operating points (a differential voltage with a common-mode current, then a common-mode voltage with a differential current), gave 64.85 deg and 48.47 deg at gain 1, tt and -40 C, where separate injections give 67.06 and 67.74 deg (schematic, ``signoff sim``).
      - The differential voltage drive leaks about 1e-3 of itself into the common mode near the unity-gain frequency (1.0e-3 at 6.3 MHz, 0.7e-3 at 10 MHz, tt and 85 C, schematic). The injections are weighed 1 V against 1 A, so a leak of that size from the larger response can be as large as the other loop's own signal. This cause was not checked further, for example by scaling the current injection.
      - Not used: the bench keeps one injection an analysis. The configurations of the drawn cells run only the two cases at gain 1 that their rows read (benches/loop_g1.sp).
+   * - F70
+     - Worstcase runs that read gain 16 from a DC sweep of the two input levels and the offset from a gain-1 operating point, in place of their two transients, took 1794 CPU-s at tt against 1827 (``signoff sim signoff/pga.toml worstcase --corner tt``). A single DC sweep across the gain change (gain 16, then gain 1) stopped on two sample points and the THD worst point.
+     - The transients' own steps were cheap (436 of a run's 3688 iterations). The operating points cost most, about 900 iterations at gain 1 in any order of the analyses, and the gain-1 operating point at the THD worst point (3.0 V, -40 C) failed from every state tried but the old one, ending in 'timestep too small' at node xdut.xctrl._03_.
+     - Not used: the runs keep their two transients. The THD record, half of a run, takes twice the thd bench's step instead, and the THD worst point runs again at the thd bench's step (``thd_step_error_db``).

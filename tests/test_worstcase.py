@@ -98,8 +98,35 @@ def test_run_budget_holds_the_spread_samples():
     # screen, sample, worst points, refits and seeded samples within the limit
     from variation import candidates, surface
     runs = (candidates.MAX_CANDIDATES + 1 + surface.minimum_points(worstcase.BOX + 6, 4)
-            + 3 + worstcase.REFITS + len(worstcase.SPREAD_SEEDS))
+            + 3 + worstcase.REFITS + 1 + len(worstcase.SPREAD_SEEDS))
     assert runs <= worstcase.RUN_LIMIT
+
+
+def test_step_error_bound():
+    worstcase.check_step_error(0.03)
+    worstcase.check_step_error(-worstcase.STEP_ERROR_DB)
+    with pytest.raises(worstcase.BenchError, match="over 0.1 dB"):
+        worstcase.check_step_error(0.25)
+    with pytest.raises(worstcase.BenchError, match="over 0.1 dB"):
+        worstcase.check_step_error(-0.25)
+    with pytest.raises(worstcase.BenchError):
+        worstcase.check_step_error(float("nan"))
+
+
+def test_fine_step_point_found_by_its_label():
+    simulated = [("screen_nominal", None, {}), ("worst_thd_dbc_0", [0.5, -1.0], {})]
+    assert worstcase.simulated_u(simulated, "worst_thd_dbc_0") == [0.5, -1.0]
+    with pytest.raises(worstcase.BenchError, match="worst_thd_dbc_1"):
+        worstcase.simulated_u(simulated, "worst_thd_dbc_1")
+
+
+def test_thd_step_reaches_the_deck(tmp_path):
+    setup = runner.Setup(folder=str(tmp_path), header="h.spice", netlist="n.spice",
+                         root=str(tmp_path), vdd_core=1.2, limit=1)
+    coarse = runner.deck(runner.Point("coarse", 3.3, 27.0), setup)
+    fine = runner.deck(runner.Point("fine", 3.3, 27.0, thd_step=runner.THD_FINE_STEP_S), setup)
+    assert "tran 4e-07 0.00012 1.9e-05 4e-07" in coarse
+    assert "tran 2e-07 0.00012 1.9e-05 2e-07" in fine
 
 
 def test_left_out_entries_stay_under_their_bounds():

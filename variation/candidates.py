@@ -13,7 +13,7 @@ import numpy as np
 KIT_MODELS      = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
 MOS_MISMATCH    = "sg13g2_moshv_mismatch.lib"
 RES_MISMATCH    = "resistors_mod_mismatch.lib"
-MAX_CANDIDATES  = 36
+MAX_CANDIDATES  = 35
 SCREENED_CELLS  = {"pga_ota": "xota", "pga_cmfb": "xcmfb", "pga_bias": "xbias"}
 MOS_MODELS      = ("sg13_hv_nmos", "sg13_hv_pmos")
 RES_MODEL       = "rppd"

@@ -16,6 +16,8 @@ WORKERS         = 3
 RUN_TIMEOUT_S   = 300
 FUNDAMENTAL_HZ  = 10e3
 THD_SETTLE_S    = 20e-6
+THD_STEP_S      = 400e-9
+THD_FINE_STEP_S = 200e-9
 GAIN_THD        = 8
 OUTPUT_VPP      = 2.0
 OUTPUT_TOLERANCE = 0.01
@@ -51,6 +53,7 @@ class Point:
     temp: float
     values: dict = field(default_factory=dict)
     seed: int = None
+    thd_step: float = THD_STEP_S
 
 
 @dataclass
@@ -168,9 +171,11 @@ def deck(point, setup, header=None):
     period = 1 / FUNDAMENTAL_HZ
     lines += [
         "",
-        "* THD at gain 8, one period after 20 us of settling, as in the thd bench",
+        "* THD at gain 8, one period after 20 us of settling, as in the thd bench,",
+        "* at twice its 200 ns step except where the fine step is asked for",
         "* The record starts 1 us early because ngspice saves its first point after tstart.",
-        f"tran 200n {THD_SETTLE_S + period:.6g} {THD_SETTLE_S - 1e-6:.6g} 200n",
+        f"tran {point.thd_step:.6g} {THD_SETTLE_S + period:.6g} {THD_SETTLE_S - 1e-6:.6g} "
+        f"{point.thd_step:.6g}",
         "wrdata thd.dat v(outp) v(outn)",
         "",
         "* Gain 16 from two input levels",
@@ -192,8 +197,11 @@ def deck(point, setup, header=None):
         "",
         "* Offset at gain 1 with the inputs at common mode. The gain code is changed",
         "* between analyses, because the logic stopped on 'timestep too small' when",
-        "* it switched inside a transient.",
+        "* it switched inside a transient. The loop bench's settings of the stepping",
+        "* and of the transient fallback (10 ns step) converge this operating point",
+        "* where the header's failed at two sample points at tt (-16.0 and -30.5 C).",
         "alter vgain2 dc=0",
+        "optran 1 1 1 10n 30u 0",
         "alter @vstepp[pwl] = [ 0 0 1 0 ]",
         "alter @vstepn[pwl] = [ 0 0 1 0 ]",
         "tran 100n 10u 0 200n",

@@ -37,6 +37,7 @@ WIDEN_LIMIT    = 1 / SPREAD_BOUND
 LEFT_OUT_BOUND = {"thd_dbc": 0.05, "gain_error_pct": 0.002, "offset_mv": 0.1}
 THD_LIMIT_DBC  = -70.0
 THD_FIT_DB     = 1.0
+STEP_ERROR_DB  = 0.1
 MIN_MARGIN_DB  = 1.0
 WORST          = {"thd_dbc": "max", "gain_error_pct": "abs", "offset_mv": "abs"}
 SCALE          = {"gain_error_pct": 1.5, "offset_mv": 10.0}
@@ -246,6 +247,18 @@ def run(settings, candidates_path, root, screen_only=False):
           ["THD check", "weight of added points", "left out", "fit", "simulated",
            "fit error"])
 
+    # The THD worst point once more at the thd bench's 200 ns step. Every
+    # other run takes twice that step, which moved THD by 0.03 dB at most at
+    # tt, on the nominal circuit and at its worst point. The difference is
+    # printed and bounded, and the fine run counts among the simulated points.
+    coarse_point, coarse_result = checked["thd_dbc"][:2]
+    fine_point = dataclasses.replace(coarse_point, label=f"{coarse_point.label}_fine",
+                                     thd_step=runner.THD_FINE_STEP_S)
+    fine_result = pool.run([fine_point])[0]
+    simulated.append((fine_point.label, simulated_u(simulated, coarse_point.label),
+                      fine_result))
+    step_error = coarse_result["thd_dbc"] - fine_result["thd_dbc"]
+
     # Spread of the surface against the kit's own statistical samples
     # The surface is trusted only where the sigma that it predicts at the
     # corner reaches SPREAD_BOUND of the sigma of the seeded samples.
@@ -302,6 +315,8 @@ def run(settings, candidates_path, root, screen_only=False):
     print(f"thd_three_sigma_dbc = {three_sigma:.4f}")
     print(f"thd_sigma_db = {sampled['thd_dbc']:.4f}")
     print(f"thd_radius_sigma = {radius['thd_dbc']:.4f}")
+    print(f"thd_fine_step_dbc = {fine_result['thd_dbc']:.4f}")
+    print(f"thd_step_error_db = {step_error:.4f}")
     print(f"fund_vpp = {nominal['fund_vpp']:.4f}")
     print(f"sample_reruns = {reruns}")
     for figure in WORST:
@@ -315,6 +330,7 @@ def run(settings, candidates_path, root, screen_only=False):
                          f"after {REFITS} refits")
     check_worst_point(nominal["thd_dbc"], checked["thd_dbc"][1]["thd_dbc"])
     check_spread(spread["thd_dbc"])
+    check_step_error(step_error)
 
 
 # ------------------------------------------------------------------------------
@@ -456,6 +472,22 @@ def check_worst_point(nominal_dbc, worst_dbc):
     if not worst_dbc >= nominal_dbc:
         raise BenchError(f"THD worst point re-simulates at {worst_dbc:.2f} dBc, better than "
                          f"the nominal {nominal_dbc:.2f} dBc")
+
+
+def simulated_u(simulated, label):
+    """Normalised point of a simulated run, found by its label."""
+    for name, u, _ in simulated:
+        if name == label:
+            return u
+    raise BenchError(f"no simulated run is labelled {label}")
+
+
+def check_step_error(error, bound=STEP_ERROR_DB):
+    """THD at the coarse step must stay within `bound` of the fine step's."""
+    if not abs(error) <= bound:
+        raise BenchError(f"THD at the {runner.THD_STEP_S * 1e9:.0f} ns step differs from the "
+                         f"{runner.THD_FINE_STEP_S * 1e9:.0f} ns step's by {error:+.3f} dB, "
+                         f"over {bound} dB")
 
 
 def check_spread(ratio, bound=SPREAD_BOUND):

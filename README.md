@@ -120,7 +120,7 @@ Gain and offset are referred to the input pins. The source impedance adds to the
 
 ## 5 Design-specific corners
 
-The Python package variation/ builds the error budget of THD, gain error and offset on corners of this design. It runs as the worstcase bench of the sign-off (`python3 -m variation.worstcase`) at each corner, on three workers (fewer when the process may use fewer cores) and at most 120 runs.
+The Python package variation/ builds the error budget of THD, gain error and offset on corners of this design. It runs as the worstcase bench of the sign-off (`python3 -m variation.worstcase`) at each corner, on three workers (fewer when the process may use fewer cores) and at most 120 runs. Each run simulates THD at gain 8 with the thd bench's stimulus and record at twice its step (400 ns), gain 16 from two input levels and the offset at gain 1. The THD worst point runs once more at the thd bench's 200 ns step, and the bench fails when the two differ by more than 0.1 dB (`thd_step_error_db`).
 
 1. The candidates are listed in variation/candidates.toml: the difference of each matched pair that moves offset or gain, the common part of the class-AB and output pairs, the unpaired devices of the bias core and of the class-AB replicas, and the string parts before and after the gain-16 tap. Each is moved by one sigma with ngspice's alter, every move is read back, and on the drawn OTA each schematic device is found among the extracted fingers by its model and nets.
 2. Each figure keeps the variable with the largest effect against its limit, and the other places of the six go to the figure with the largest share of its linear variance still left out.
