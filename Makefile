@@ -144,7 +144,7 @@ signoff: netlists layout
 # includes, come from the values of one sign-off run, committed with the
 # commit that it ran on and its command
 RESULTS_VALUES  := doc/records/signoff_values.csv
-RESULTS_COMMIT  := e8e2fdc
+RESULTS_COMMIT  := f5c51fd
 RESULTS_COMMAND := signoff run signoff/pga.toml
 RESULTS         := $(PYTHON) tools/results_table.py $(RESULTS_VALUES) \
                    --commit '$(RESULTS_COMMIT)' --command '$(RESULTS_COMMAND)'

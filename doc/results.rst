@@ -1,6 +1,6 @@
 .. Written by tools/results_table.py, edit there
 
-Results of ``signoff run signoff/pga.toml`` on commit e8e2fdc. Each result is the value nearest its limit, and the column Worst at names its corner, sweep point and samples.
+Results of ``signoff run signoff/pga.toml`` on commit f5c51fd. Each result is the value nearest its limit, and the column Worst at names its corner, sweep point and samples.
 
 .. list-table::
    :header-rows: 1
@@ -39,7 +39,7 @@ Results of ``signoff run signoff/pga.toml`` on commit e8e2fdc. Each result is th
    * - thd_g8_worst
      - THD at gain 8, re-simulated at the fitted worst point of the corner
      - at most -70 dBc
-     - -80.356 dBc
+     - -80.344 dBc
      - slow
      - specification
    * - thd_g1
@@ -99,7 +99,7 @@ Results of ``signoff run signoff/pga.toml`` on commit e8e2fdc. Each result is th
    * - model_thd_g8
      - Model THD at gain 8 against the transistors
      - at most 3 dB
-     - 0.71411 dB
+     - 0.71401 dB
      - tt
      - specification
    * - logic_bench

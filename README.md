@@ -34,11 +34,11 @@ The signal polarity is outp - outn = G (inp - inn). The blocks are listed below.
 
 ## 2 Results
 
-The results come from the values of one sign-off run of signoff/pga.toml, in `.ci/run` on a clean clone of commit e8e2fdc. `make results` writes this section, and doc/results.rst that the datasheet includes, with tools/results_table.py from the values file (doc/records/signoff_values.csv, copied from that run's build/signoff/pga/spec/values.csv), commit and command named in the Makefile. `make check-results`, which `.ci/run` calls, fails when either differs from the script's output.
+The results come from the values of one sign-off run of signoff/pga.toml, in `.ci/run` on a clean clone of commit f5c51fd, which took 24 min 19 s on 8 cores and 167 CPU-minutes of user time (`time bash .ci/run`, with an empty HOME). `make results` writes this section, and doc/results.rst that the datasheet includes, with tools/results_table.py from the values file (doc/records/signoff_values.csv, copied from that run's build/signoff/pga/spec/values.csv), commit and command named in the Makefile. `make check-results`, which `.ci/run` calls, fails when either differs from the script's output.
 
 <!-- begin results table -->
 
-Results of `signoff run signoff/pga.toml` on commit e8e2fdc. Each result is the value nearest its limit, and the column Worst at names its corner, sweep point and samples.
+Results of `signoff run signoff/pga.toml` on commit f5c51fd. Each result is the value nearest its limit, and the column Worst at names its corner, sweep point and samples.
 
 | Row | Description | Limit | Result | Worst at | Source |
 |---|---|---|---|---|---|
@@ -46,7 +46,7 @@ Results of `signoff run signoff/pga.toml` on commit e8e2fdc. Each result is the 
 | function_corners | Gain error, worst of gains 1 to 16 | at most 1.5 % | 0.038422 % | fast | specification |
 | output_cm | Output common mode from half supply, worst of gains 1 to 16 | at most 50 mV | 4.37 mV | fast | specification |
 | thd_g8 | THD at gain 8, 10 kHz, 2 Vpp differential output | at most -70 dBc | -83.026 dBc | slow gain=8 | specification |
-| thd_g8_worst | THD at gain 8, re-simulated at the fitted worst point of the corner | at most -70 dBc | -80.356 dBc | slow | specification |
+| thd_g8_worst | THD at gain 8, re-simulated at the fitted worst point of the corner | at most -70 dBc | -80.344 dBc | slow | specification |
 | thd_g1 | THD at gain 1, 10 kHz, 2 Vpp differential output (stretch) | at most -80 dBc | -99.969 dBc | tt gain=1 | specification |
 | gain_error_g16 | Gain error at gain 16, finite loop gain included, 3 sigma | -1.5 to 1.5 % | -0.36263 % | fast gain=16, 3sigma of 30 samples | specification |
 | offset | Input-referred offset, 3 sigma | -10 to 10 mV | -6.8632 mV | tt gain=1, 3sigma of 30 samples | specification |
@@ -56,7 +56,7 @@ Results of `signoff run signoff/pga.toml` on commit e8e2fdc. Each result is the 
 | startup | Start-up after a supply ramp, bias and output common mode settled | at most 20 us | 1.2007 us | slow | specification |
 | supply_current | Quiescent current from the 3.3 V supply | at most 1.2 mA | 0.47584 mA | tt | specification |
 | noise_g16 | Input-referred noise density at gain 16 and 10 kHz, from .noise (stretch) | at most 25 nV/rtHz | 33.361 nV/rtHz | fast gain=16 | specification |
-| model_thd_g8 | Model THD at gain 8 against the transistors | at most 3 dB | 0.71411 dB | tt | specification |
+| model_thd_g8 | Model THD at gain 8 against the transistors | at most 3 dB | 0.71401 dB | tt | specification |
 | logic_bench | Failures of the self-checking and reset benches of the gain logic | at most 0 | 0 | tt | specification |
 | logic_setup_slack | Worst setup slack of the routed logic, slow and fast, 5 % derate | at least 0 ns | 11.35 ns | tt | specification |
 | logic_hold_slack | Worst hold slack of the routed logic, slow and fast, 5 % derate | at least 0 ns | 8.06 ns | tt | specification |
