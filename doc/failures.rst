@@ -276,3 +276,7 @@ Each failure met while the PGA was designed is listed below with its cause and t
      - Worstcase runs that read gain 16 from a DC sweep of the two input levels and the offset from a gain-1 operating point, in place of their two transients, took 1794 CPU-s at tt against 1827 (``signoff sim signoff/pga.toml worstcase --corner tt``). A single DC sweep across the gain change (gain 16, then gain 1) stopped on two sample points and the THD worst point.
      - The transients' own steps were cheap (436 of a run's 3688 iterations). The operating points cost most, about 900 iterations at gain 1 in any order of the analyses, and the gain-1 operating point at the THD worst point (3.0 V, -40 C) failed from every state tried but the old one, ending in 'timestep too small' at node xdut.xctrl._03_.
      - Not used: the runs keep their two transients. The THD record, half of a run, takes twice the thd bench's step instead, and the THD worst point runs again at the thd bench's step (``thd_step_error_db``).
+   * - F71
+     - With the THD record of the worstcase runs at 400 ns, two sample points at tt (-16.0 and -30.5 C) failed their gain-1 operating point and ran again 0.05 C warmer (``sample_reruns = 2``, ``signoff sim signoff/pga.toml worstcase --corner tt``). At 200 ns the same points had converged.
+     - The gain-1 operating point converges or not depending on the state that the analyses before it leave, as in failure F65; the coarser record left another state. Gmin and source stepping and the transient fallback at its default step all failed there.
+     - Before the gain-1 analysis the runs take the loop bench's settings of the stepping and of the transient fallback (``optran 1 1 1 10n 30u 0``, failure F47). Both points then converged, and tt, slow and fast ran without a rerun, alone and in the ``.ci/run`` of commit f5c51fd. The setting added about 220 iterations to the nominal run's 2844.
