@@ -13,7 +13,8 @@ MODEL_NAME   = "pga_model"
 MODEL_OPTIONS = "method=gear reltol=1e-7 abstol=1e-15 vntol=1e-12"
 
 # The model's record: two coherent periods after 19 us of settling, at a
-# 20 ns step, because the model's records reach far below -120 dBc
+# 20 ns step, as in the model's THD and spectrum records (make model-thd,
+# make model-spectrum)
 TRAN         = "tran 20n 220u 19u 20n"
 
 # The transistors' record: one period after 19 us of settling at a 200 ns

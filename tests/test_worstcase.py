@@ -113,13 +113,6 @@ def test_step_error_bound():
         worstcase.check_step_error(float("nan"))
 
 
-def test_fine_step_point_found_by_its_label():
-    simulated = [("screen_nominal", None, {}), ("worst_thd_dbc_0", [0.5, -1.0], {})]
-    assert worstcase.simulated_u(simulated, "worst_thd_dbc_0") == [0.5, -1.0]
-    with pytest.raises(worstcase.BenchError, match="worst_thd_dbc_1"):
-        worstcase.simulated_u(simulated, "worst_thd_dbc_1")
-
-
 def test_thd_step_reaches_the_deck(tmp_path):
     setup = runner.Setup(folder=str(tmp_path), header="h.spice", netlist="n.spice",
                          root=str(tmp_path), vdd_core=1.2, limit=1)

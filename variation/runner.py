@@ -199,7 +199,7 @@ def deck(point, setup, header=None):
         "* between analyses, because the logic stopped on 'timestep too small' when",
         "* it switched inside a transient. The loop bench's settings of the stepping",
         "* and of the transient fallback (10 ns step) converge this operating point",
-        "* where the header's failed at two sample points at tt (-16.0 and -30.5 C).",
+        "* where the header's failed at two sample points at tt (failure F71).",
         "alter vgain2 dc=0",
         "optran 1 1 1 10n 30u 0",
         "alter @vstepp[pwl] = [ 0 0 1 0 ]",

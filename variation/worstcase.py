@@ -255,8 +255,7 @@ def run(settings, candidates_path, root, screen_only=False):
     fine_point = dataclasses.replace(coarse_point, label=f"{coarse_point.label}_fine",
                                      thd_step=runner.THD_FINE_STEP_S)
     fine_result = pool.run([fine_point])[0]
-    simulated.append((fine_point.label, simulated_u(simulated, coarse_point.label),
-                      fine_result))
+    simulated.append((fine_point.label, worst["thd_dbc"][0], fine_result))
     step_error = coarse_result["thd_dbc"] - fine_result["thd_dbc"]
 
     # Spread of the surface against the kit's own statistical samples
@@ -472,14 +471,6 @@ def check_worst_point(nominal_dbc, worst_dbc):
     if not worst_dbc >= nominal_dbc:
         raise BenchError(f"THD worst point re-simulates at {worst_dbc:.2f} dBc, better than "
                          f"the nominal {nominal_dbc:.2f} dBc")
-
-
-def simulated_u(simulated, label):
-    """Normalised point of a simulated run, found by its label."""
-    for name, u, _ in simulated:
-        if name == label:
-            return u
-    raise BenchError(f"no simulated run is labelled {label}")
 
 
 def check_step_error(error, bound=STEP_ERROR_DB):
